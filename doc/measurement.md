@@ -1,0 +1,59 @@
+# Measurement code (sika_meas)
+
+The Python package `sika_meas` (Python 3, numpy) turns simulator output into the
+figures of the benches. Every function raises on an input it cannot use (a
+missing, empty, truncated or garbled file, NaN, a window outside the record, a
+signal that has not settled); none returns a zero or a default in place of a
+measurement. The command line `python3 -m sika_meas.cli` exits with status 1 on
+such an input and 2 on bad arguments. Tests: `python3 -m pytest -q tests`
+(tests/test_raw.py, test_settle.py, test_offset.py, test_trim.py,
+test_pattern.py, test_tester.py, test_cli.py). The raw-file cases in
+tests/cases/ are written by tests/cases/make_raw_cases.sh from raw_rc.sp (two
+RC steps with tau = 100 ns and an AC sweep, whose answers are known in closed
+form); the tests derive the truncated, garbled and NaN cases from them.
+
+| function | measures | definition | used by |
+|---|---|---|---|
+| `raw.read_raw(path, plot=-1)` | one plot of an ngspice raw file, binary or ascii | dict of lower-cased vector name as ngspice writes it (`time`, `frequency`, `v-sweep`, `v(out)`, `i(vdd)`) to a numpy array; complex arrays for an AC plot, whose frequency is returned real; the last plot unless `plot` gives an index. Raises `RawError` for a missing or empty file, a header line that does not parse, a variable count unlike the header's, data shorter or longer than `No. Points` says, an unparsable value, NaN or infinity, a vector that is not there | trim, tester (command benches reading their transients); any bench post-processing a raw file |
+| `settle.settle_time(t, v, t0, band, final=None, final_window=None)` | settling time | time from t0 until v last enters \|v - final\| <= band and stays there to the end of the record, the entry interpolated linearly between samples; 0 if v is in the band from t0 on. `final` defaults to the trapezoid mean over the last `final_window` seconds, by default 10% of t0..end. Raises `SettleError` if v is outside the band at the end, t0 outside the record, arrays unequal or with NaN | wakeup (wake_us: EN rising to OUT within 1 mV of final), model (the transistors' wake-up it is compared with) |
+| `settle.last_entry_time(t, v, final, band, t_from=None)` | absolute time of the last entry into the band | as above, as a time rather than a duration | as settle_time |
+| `offset.window_mean(t, v, t_start, t_stop)` | time average | (1 / (t_stop - t_start)) times the trapezoid integral of v over the window, v interpolated at its ends (uneven time steps weigh by time, not by count). Raises `OffsetError` if the window is empty, reversed, outside the record or holds fewer than 2 samples | trim_step, trim, tester |
+| `offset.vos(t, vout, vinp, t_start, t_stop)` | offset Vos | window mean of V(OUT) - V(INP) in unity gain (architecture, section "Top") | trim (Vos(0), Vos(c), the trimmed offset of each seed), trim_step (Vos per code), tester |
+| `trim.code_to_pins(c)`, `trim.pins_to_code(s, m3, m2, m1, m0)` | trim pins of a code and back | c = +M with S = 0, -M with S = 1, M = M3..M0; code 0 gives S = 0, and S = 1 with M = 0 reads as 0 | trim (code on the pins with lock high), wakeup (codes -15, 0, +15), pattern |
+| `trim.first_code(vos0, s_nom)` | first code c1 | clamp(round(-Vos(0)/s_nom), -15, 15), and +1 where that is 0, so that the part's step can be measured | trim, tester |
+| `trim.part_step(vos0, vos_c1, c1)` | the part's step per code | (Vos(c1) - Vos(0)) / c1; raises for c1 = 0 | trim, tester |
+| `trim.second_code(c1, vos_c1, s)` | second code c2 | clamp(c1 + round(-Vos(c1)/s), -15, 15); 0 allowed | trim, tester |
+| `trim.step_ok(s)` | step check | 200e-6 <= s <= 450e-6 V (positive: a positive code raises Vos) | trim, tester, trim_step |
+| `trim.round_half_away(x)` | rounding used by the codes | nearest integer, halves away from zero (0.5 -> 1, -2.5 -> -3); Python's round() rounds halves to even and is not used | all code arithmetic |
+| `pattern.shift_bits(code)` | the shifted bits | ENTER 0xB4E2, then S M3 M2 M1 M0, then EXIT 0x4B1D, MSB first: 37 bits | tester, lockout |
+| `pattern.tester_pwl(bits, t0, period, vdd, t_edge, vin_idle)` | the tester's source waveforms | PWL lists for IN+ (clock) and IN- (data): IN+ falls from its idle level to 0 at t0; bit k occupies t0 + k P .. t0 + (k+1) P, clock low the first half, high the second; data changes with each falling edge, so it is stable P/2 - t_edge on either side of the rising (sampling) edge; after the last bit IN+ goes from vdd straight back to its idle level (no extra rising edge) and IN- too. Linear edges of t_edge; ValueError above 10 MHz (high and low under 40 ns) | tester, lockout |
+| `pattern.decode_pwl(pwl_inp, pwl_inn, vdd, t_setup, t_hold)` | the bits the controller would read | IN- at each rising vdd/2 crossing of IN+, checked to stay within 10% of vdd of one rail from t_setup (20 ns) before to t_hold (20 ns) after; raises `PatternError` for data on the wrong edge | tests; tester (checking what it sends) |
+| `tester.TesterProcedure(s_nom)`, `tester.run_procedure(measure_fn, s_nom)` | the tester procedure's decisions | architecture, section "Tester procedure": see below | tester |
+
+## The tester procedure as coded
+
+Each pass starts from EN low. `next_action()` gives `measure0` (EN low, EN high
+with the gate closed, 5 us, Vos(0)), `shift` with a code (the same, then the
+shift and Vos(code)), `accept` or `reject`; `record(vos0, vos_code, vdiff)`
+takes the pass's readings, vdiff being the largest |V(IN-) - V(OUT)| in its
+measurement windows. `run_procedure(measure_fn, s_nom)` drives it with
+`measure_fn(code) -> (vos0, vos_code, vdiff)` and returns the final code,
+|Vos(final code)|, the part's step, the retries and every pass.
+
+1. Vos(0); reject if |Vos(0)| > 15.5 s_nom. The nominal step (the datasheet's
+   typical step at 27 C) is used because the part's own step is not known yet.
+2. Shift c1 = first_code(Vos(0), s_nom); s = part_step from this pass's Vos(0)
+   and Vos(c1). s outside 200 to 450 uV (a code that did not take, an aborted
+   shift, a wrong sign) is retried. Then reject if |Vos(0)| > 15.5 s (the
+   part's own range); accept c1 if |Vos(c1)| <= s/2.
+3. c2 = second_code(c1, Vos(c1), s): shift it and check its step the same way,
+   then accept c2; if c2 = 0, a measure0 pass gives the final Vos(0).
+
+A pass whose vdiff exceeds 50 uV is discarded and retried (a driver left on
+IN-): with the gate closed and IN- released the gate carries only leakage (nV
+across at most 2 kohm), a driver left on IN- shows tens to hundreds of mV, and
+the bound is a quarter of the smallest step since vdiff enters Vos almost
+one for one. Two retries are allowed over the whole procedure; the next failed
+pass rejects the part. All valid Vos(0) readings of a part must agree within
+50 uV, else `ReproducibilityError` is raised: the bench would be measuring a
+different part.
