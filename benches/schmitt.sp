@@ -27,6 +27,8 @@ schmitt block bench: thresholds, hysteresis, delay, supply current, ENA-low stat
 *               the switching that follows, Miller charge included) divided by VDD,
 *               larger of the two edges: the load the cell puts on the buffer input
 
+.param vdd=1.8
+
 xs vdd 0 in out ena schmitt
 cout out 0 10f
 

@@ -32,6 +32,9 @@
 // - rst_n (the bias block's RDY) and lock both reset every register
 //   asynchronously: arst_n = rst_n & !lock, which is also sch_en (lock high:
 //   Schmitt triggers off, no clock, state held in reset, code = pin).
+// - No reset synchroniser: RDY rises while clk is still (the tester clocks only
+//   after EN has been high for 5 us) and lock is static (OTP), so the release
+//   meets recovery without one. flow/constraint.sdc bounds these paths.
 module tm_ctrl (
     input  logic       clk,
     input  logic       din,

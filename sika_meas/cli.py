@@ -6,6 +6,12 @@
     python3 -m sika_meas.cli first-code --vos0 V --s-nom V
     python3 -m sika_meas.cli second-code --c1 N --vos-c1 V --step V
     python3 -m sika_meas.cli pins CODE
+    python3 -m sika_meas.cli crossings RAW --nodes 'v(a)' 'v(b)' --level V --t-from S [--plot N]
+
+settle --expect V --tolerance T fails unless the final value lies within T of V (a settled
+but wrong state, such as a dead bias, is not a settling time).
+settle, vos and mean take --scale K (the figure is printed times K, e.g. 1e6 for us or uV)
+and --name. crossings prints the total count of crossings of the level over the nodes.
 
 Each prints "name = number" lines. Anything it cannot read or measure is an
 error: a message on stderr and exit status 1 (2 for bad arguments).
@@ -15,9 +21,10 @@ import argparse
 import sys
 
 from .common import MeasureError
+from .events import count_crossings
 from .offset import vos, window_mean
 from .raw import read_raw
-from .settle import settle_time
+from .settle import final_value, settle_time
 from .trim import code_to_pins, first_code, second_code
 
 
@@ -46,6 +53,9 @@ def main(argv=None):
     g.add_argument("--window", type=float, help="final-value window at the end, seconds")
     p.add_argument("--plot", type=int, default=-1)
     p.add_argument("--name", default="settle_s", help="figure name to print")
+    p.add_argument("--expect", type=float, help="fail unless the final value is within --tolerance of this")
+    p.add_argument("--tolerance", type=float)
+    p.add_argument("--scale", type=float, default=1.0, help="factor on the printed figure")
 
     p = sub.add_parser("vos", help="mean of OUT - INP over a window")
     p.add_argument("raw")
@@ -55,6 +65,7 @@ def main(argv=None):
     p.add_argument("--stop", type=float, required=True)
     p.add_argument("--plot", type=int, default=-1)
     p.add_argument("--name", default="vos_v")
+    p.add_argument("--scale", type=float, default=1.0, help="factor on the printed figure")
 
     p = sub.add_parser("mean", help="trapezoid mean of a node over a window")
     p.add_argument("raw")
@@ -63,6 +74,7 @@ def main(argv=None):
     p.add_argument("--stop", type=float, required=True)
     p.add_argument("--plot", type=int, default=-1)
     p.add_argument("--name", default="mean_v")
+    p.add_argument("--scale", type=float, default=1.0, help="factor on the printed figure")
 
     p = sub.add_parser("first-code", help="first trim code from Vos(0)")
     p.add_argument("--vos0", type=float, required=True)
@@ -76,28 +88,48 @@ def main(argv=None):
     p = sub.add_parser("pins", help="trim pins S M3 M2 M1 M0 of a code")
     p.add_argument("code", type=int)
 
+    p = sub.add_parser("crossings", help="crossings of a level after a time, summed over nodes")
+    p.add_argument("raw")
+    p.add_argument("--nodes", nargs="+", required=True)
+    p.add_argument("--level", type=float, required=True)
+    p.add_argument("--t-from", type=float, required=True)
+    p.add_argument("--plot", type=int, default=-1)
+    p.add_argument("--name", default="crossings")
+
     args = ap.parse_args(argv)
     try:
         if args.cmd == "settle":
             plot = _plot(args)
             t = _real(plot, plot.scale)
-            val = settle_time(t, _real(plot, args.node), args.t0, args.band,
-                              final=args.final, final_window=args.window)
-            print(f"{args.name} = {val:.9g}")
+            v = _real(plot, args.node)
+            val = settle_time(t, v, args.t0, args.band, final=args.final, final_window=args.window)
+            if (args.expect is None) != (args.tolerance is None):
+                ap.error("--expect and --tolerance go together")
+            if args.expect is not None:
+                end = final_value(t, v, args.t0, args.window)
+                if not abs(end - args.expect) <= args.tolerance:
+                    raise MeasureError(f"{args.node} ends at {end:.6g} V, not within "
+                                       f"{args.tolerance:g} V of {args.expect:g} V")
+            print(f"{args.name} = {val * args.scale:.9g}")
         elif args.cmd == "vos":
             plot = _plot(args)
             t = _real(plot, plot.scale)
             val = vos(t, _real(plot, args.out), _real(plot, args.inp), args.start, args.stop)
-            print(f"{args.name} = {val:.9g}")
+            print(f"{args.name} = {val * args.scale:.9g}")
         elif args.cmd == "mean":
             plot = _plot(args)
             t = _real(plot, plot.scale)
             val = window_mean(t, _real(plot, args.node), args.start, args.stop)
-            print(f"{args.name} = {val:.9g}")
+            print(f"{args.name} = {val * args.scale:.9g}")
         elif args.cmd == "first-code":
             print(f"c1 = {first_code(args.vos0, args.s_nom)}")
         elif args.cmd == "second-code":
             print(f"c2 = {second_code(args.c1, args.vos_c1, args.step)}")
+        elif args.cmd == "crossings":
+            plot = _plot(args)
+            t = _real(plot, plot.scale)
+            n = sum(count_crossings(t, _real(plot, node), args.level, args.t_from) for node in args.nodes)
+            print(f"{args.name} = {n}")
         elif args.cmd == "pins":
             s, m3, m2, m1, m0 = code_to_pins(args.code)
             print(f"s = {s}\nm3 = {m3}\nm2 = {m2}\nm1 = {m1}\nm0 = {m0}")

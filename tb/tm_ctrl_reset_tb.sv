@@ -2,7 +2,7 @@
 // initial values anywhere); after rst_n goes low, every output must be 0 or 1
 // with the inputs at each of several values, with lock high as well, and after
 // rst_n rises again with known inputs. Each output bit found x or z counts once
-// a look. Prints "looks = N" and, last, "unknown_outputs = N".
+// a look. Prints "looks: N" and, last, the one figure "unknown_outputs = N".
 // Compile with -DGATES for the synthesised netlist (same ports).
 `timescale 1ns / 1ps
 module tm_ctrl_reset_tb;
@@ -66,7 +66,7 @@ module tm_ctrl_reset_tb;
     sweep("rst_n low again");
 
     if (looks == 0) unknown++;  // a test that looked at nothing fails
-    $display("looks = %0d", looks);
+    $display("looks: %0d", looks);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

@@ -1,7 +1,7 @@
 // Self-checking bench of tm_ctrl (iverilog -g2012). A reference model written
 // apart from the RTL runs beside the design; directed and random sequences drive
 // both; every mismatch of code or sch_en (and, on the RTL, of the HOLD state) is
-// counted. Prints "checks = N" and, last, "failures = N".
+// counted. Prints "checks: N" and, last, the one figure "failures = N".
 // Compile with -DGATES to run it on the synthesised netlist (no inner state there).
 `timescale 1ns / 1ps
 module tm_ctrl_tb;
@@ -79,6 +79,7 @@ module tm_ctrl_tb;
 
   // ---- checking ---------------------------------------------------------------
   int checks = 0, failures = 0;
+  int seed;
 
   task automatic check(string where);
     logic exp_en;
@@ -139,7 +140,107 @@ module tm_ctrl_tb;
     send(EXIT, 16, where);
   endtask
 
-  int seed;
+
+  // Follower-like inputs: IN+ an analog waveform, IN- = OUT following it with a
+  // lag and an offset, each with its own noise; clk and din are two Schmitt
+  // triggers (rising 0.6 VDD, falling 0.4 VDD) on them, stepped every 1 ns.
+  // shape 0: sine; 1: square with linear edges of tr_ns; 2: slow random signal
+  // at VDD/2 (noise of amp rms through a 2 us low-pass). noise: each input's
+  // own white noise (rms, V). A slow signal gives the same din at every rising
+  // clk (0 while IN- lags, 1 while it leads): with same_bits, every bit sampled
+  // in the segment must be the same; in every segment, no ENTER may be counted.
+  // (A random signal that turns near a threshold leaves the order of the two
+  // crossings to the noise: there a few bits differ, printed, not counted.)
+  int n_follow_edges = 0;  // rising clk edges made by follower segments
+  task automatic follower(int shape, real amp, real freq_mhz, real tr_ns, real lag_ns,
+                          real offs, real noise, int dur_ns, bit same_bits, string where);
+    real vdd, t, p, vp, vn, hist[1024], w;
+    int enter0, k, lag_i, n0, n1;
+    logic sp, sn;
+    vdd = 1.8;
+    enter0 = n_enter;
+    lag_i = $rtoi(lag_ns);
+    n0 = 0;
+    n1 = 0;
+    w = 0.0;
+    sp = 1'b0;
+    sn = 1'b0;
+    clk = 1'b0;
+    din = 1'b0;
+    for (int i = 0; i < 1024; i++) hist[i] = vdd / 2;
+    for (k = 0; k < dur_ns; k++) begin
+      t = k * 1e-3;  // us
+      case (shape)
+        0: vp = vdd / 2 + amp * $sin(2.0 * 3.14159265 * freq_mhz * t);
+        1: begin  // square: half period high, half low, linear edges
+          p = (t * freq_mhz - $floor(t * freq_mhz)) / freq_mhz * 1e3;  // ns into the period
+          if (p < tr_ns) vp = vdd / 2 - amp + 2 * amp * p / tr_ns;
+          else if (p < 500.0 / freq_mhz) vp = vdd / 2 + amp;
+          else if (p < 500.0 / freq_mhz + tr_ns) vp = vdd / 2 + amp - 2 * amp * (p - 500.0 / freq_mhz) / tr_ns;
+          else vp = vdd / 2 - amp;
+        end
+        default: begin  // first-order low-pass, 2 us, of white noise; rms amp
+          w = w + (amp * 63.2 * $dist_normal(seed, 0, 1000) / 1000.0 - w) / 2000.0;
+          vp = vdd / 2 + w;
+        end
+      endcase
+      hist[k%1024] = vp;
+      vn = (lag_i > k ? vdd / 2 : hist[(k-lag_i)%1024]) + offs;
+      vp = vp + noise * $dist_normal(seed, 0, 1000) / 1000.0;
+      vn = vn + noise * $dist_normal(seed, 0, 1000) / 1000.0;
+      if (!sp && vp > 0.6 * vdd) sp = 1'b1;
+      else if (sp && vp < 0.4 * vdd) sp = 1'b0;
+      if (!sn && vn > 0.6 * vdd) sn = 1'b1;
+      else if (sn && vn < 0.4 * vdd) sn = 1'b0;
+      if (sp && !clk) begin
+        n_follow_edges++;
+        if (sn) n1++;
+        else n0++;
+      end
+      din = sn;
+      clk = sp;
+      #1;
+      if (k % 997 == 0) check(where);
+    end
+    check({where, " (end)"});
+    $display("%s: %0d clock edges, din sampled 0 x%0d, 1 x%0d", where, n0 + n1, n0, n1);
+    if (same_bits && n0 > 0 && n1 > 0) begin
+      failures++;
+      $display("FAIL %s: din sampled both 0 and 1", where);
+    end
+    if (n_enter != enter0) begin
+      failures++;
+      $display("FAIL %s: a follower signal entered test mode", where);
+    end
+`ifndef GATES
+    if (dut.entered !== 1'b0) begin
+      failures++;
+      $display("FAIL %s: the RTL left IDLE", where);
+    end
+`endif
+    clk = 1'b0;
+    din = 1'b0;
+    #50;
+  endtask
+
+  // din changing at most once every two rising clk edges (a signal slower than
+  // the clock): ENTER has single-bit runs, so it can't be formed.
+  task automatic slow_din(int bits, string where);
+    int enter0, run;
+    logic v;
+    enter0 = n_enter;
+    v = din;
+    for (int i = 0; i < bits; i += run) begin
+      run = 2 + $unsigned($random(seed)) % 6;
+      v = ~v;
+      for (int j = 0; j < run; j++) bit_cycle(v, where);
+    end
+    if (n_enter != enter0) begin
+      failures++;
+      $display("FAIL %s: a slow din entered test mode", where);
+    end
+  endtask
+
   logic [4:0] c;
   logic [15:0] k;
 
@@ -250,7 +351,49 @@ module tm_ctrl_tb;
     send(EXIT, 16, "EXIT after reset");
     do_reset();
 
-    // 10. Random: random bits with keys, codes and corrupted keys mixed in; pins, lock, reset.
+    // 10. Aborted shifts, then a retry as the tester's procedure makes it
+    // (EN low, so rst_n low, then the whole sequence again).
+    set_pin(5'b00111, "pins");
+    send(ENTER, 9, "ENTER aborted");
+    program_code(5'b10110, "retry after aborted ENTER, no reset");
+    do_reset();
+    send(ENTER, 16, "ENTER");
+    send(16'h0009, 3, "code aborted after 3 bits");
+    do_reset();
+    program_code(5'b00101, "retry after aborted code");
+    set_pin(5'b11000, "pins after retry");
+    do_reset();
+    program_code(5'b01111, "first try");
+    do_reset();
+    set_pin(5'b00010, "pins after reset: back to the pins");
+    program_code(5'b10001, "retry with a new code");
+    do_reset();
+
+    // 11. Slow, analog-like inputs cannot enter: follower waveforms through
+    // the two Schmitt models (IN- lagging, then leading by an offset), a slow
+    // square, noise alone; then a din slower than the clock.
+    set_pin(5'b01001, "pins, follower");
+    // noise: 2 mV rms on each input, white at the 1 ns step (source and Schmitt).
+    follower(0, 0.80, 0.1, 0, 40, 0.0, 0.002, 60000, 1, "follower sine 100 kHz, IN- lags");
+    do_reset();
+    follower(0, 0.80, 0.1, 0, 40, 0.030, 0.002, 60000, 1, "follower sine 100 kHz, IN- leads");
+    do_reset();
+    follower(0, 0.85, 1.0, 0, 150, -0.010, 0.002, 60000, 1, "follower sine 1 MHz, slewing");
+    do_reset();
+    follower(1, 0.85, 0.5, 200, 60, 0.005, 0.002, 60000, 1, "follower square 500 kHz");
+    do_reset();
+    follower(0, 0.25, 0.2, 0, 40, 0.0, 0.002, 60000, 1, "small sine 70 mV past the thresholds");
+    do_reset();
+    follower(2, 0.4, 0.0, 0, 40, 0.0, 0.002, 200000, 0, "slow random signal at VDD/2");
+    do_reset();
+    if (n_follow_edges < 100) begin
+      failures++;
+      $display("FAIL follower segments made only %0d clock edges", n_follow_edges);
+    end
+    slow_din(3000, "din slower than the clock");
+    do_reset();
+
+    // 12. Random: random bits with keys, codes and corrupted keys mixed in; pins, lock, reset.
     for (int n = 0; n < 400; n++) begin
       int r;
       r = $unsigned($random(seed)) % 100;
@@ -275,7 +418,8 @@ module tm_ctrl_tb;
     // A bench whose sequences never reached SHIFT, the override or HOLD proves nothing.
     if (n_enter < 10 || n_code < 10 || n_hold < 10) failures++;
     $display("covered: ENTER %0d, code taken %0d, HOLD %0d", n_enter, n_code, n_hold);
-    $display("checks = %0d", checks);
+    $display("follower clock edges: %0d", n_follow_edges);
+    $display("checks: %0d", checks);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -68,3 +68,34 @@ def test_garbled_raw_exits_non_zero(tmp_path):
 
 def test_bad_arguments_exit_non_zero():
     assert cli("settle", TRAN, "--node", "v(b)").returncode == 2
+
+
+def test_settle_scaled_to_us():
+    r = cli("settle", TRAN, "--node", "v(b)", "--t0", "0.5e-6", "--band", "1e-3", "--name", "wake_us",
+            "--scale", "1e6")
+    assert r.returncode == 0, r.stderr
+    assert figure(r.stdout, "wake_us") == pytest.approx(0.6913, abs=0.002)
+
+
+def test_crossings_summed_over_nodes():
+    # v(b) rises through 0.5 V once and v(d) falls through it once (two RC steps)
+    r = cli("crossings", TRAN, "--nodes", "v(b)", "v(d)", "--level", "0.5", "--t-from", "0")
+    assert r.returncode == 0, r.stderr
+    assert figure(r.stdout, "crossings") == 2
+    r = cli("crossings", TRAN, "--nodes", "v(b)", "--level", "0.5", "--t-from", "0")
+    assert figure(r.stdout, "crossings") == 1
+
+
+def test_crossings_missing_node_or_file_fails():
+    assert cli("crossings", TRAN, "--nodes", "v(nope)", "--level", "0.5", "--t-from", "0").returncode == 1
+    assert cli("crossings", "tests/cases/no_such.rawfile", "--nodes", "v(b)", "--level", "0.5",
+               "--t-from", "0").returncode == 1
+
+
+def test_settle_expect_final_value():
+    # v(b) is an RC step to 1 V: within 1 mV of 1.0 passes, of 0.9 fails (settled but wrong)
+    base = ("settle", TRAN, "--node", "v(b)", "--t0", "0.5e-6", "--band", "1e-3")
+    assert cli(*base, "--expect", "1.0", "--tolerance", "3e-3").returncode == 0
+    r = cli(*base, "--expect", "0.9", "--tolerance", "3e-3")
+    assert r.returncode == 1 and "not within" in r.stderr
+    assert cli(*base, "--expect", "1.0").returncode == 2

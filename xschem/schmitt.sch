@@ -8,7 +8,7 @@ T {schmitt: current-starved CMOS Schmitt trigger on a buffer input pin (IN is IN
 T {IN rising: MN1 (long L) must sink what the keeper MP3 and MP1 source into A; VIH about 0.6 VDD, set by MN1 against MP3.} -60 -380 0 0 0.2 0.2 {}
 T {IN falling: with OUT high the keeper is off, so A rises where MP1 overcomes MN1, a plain ratioed inverter; VIL about 0.4 VDD.} -60 -355 0 0 0.2 0.2 {}
 T {A switches, OUT flips and MP3 turns on or off: positive feedback, hysteresis about 0.2 VDD. OUT = IN (non-inverting), full swing from MP2/MN2.} -60 -330 0 0 0.2 0.2 {}
-T {Starving: every static path at IN = VDD/2 runs through MN1 (W/L = 0.14), so the current stays near 2 uA at tt; no bias input.} -60 -305 0 0 0.2 0.2 {}
+T {Starving: every static path at IN = VDD/2 runs through MN1 (W/L = 0.14); benches/schmitt.sp gives 1.8 uA tt, 1.0 uA ss_cold, 2.7 uA ff_hot; no bias input.} -60 -305 0 0 0.2 0.2 {}
 T {ENA low: MNEN cuts the only path to VSS; MPA holds A at VDD, MPF holds F at VDD, MN2 holds OUT at VSS; no node floats, no static current.} -60 -280 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -170 0 0 {name=p2 lab=VSS}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=A}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {MN1: W=0.42 L=3 -- the starving device: W/L 0.14 holds the VDD/2 current near 2 uA; sinks the keeper at VIH about 0.6 VDD} 60 110 0 0 0.2 0.2 {}
+T {MN1: W=0.42 L=3 -- the starving device: W/L 0.14 holds the VDD/2 current to 1.0-2.7 uA over the corners (bench schmitt); sinks the keeper at VIH about 0.6 VDD} 60 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MN1 L=3 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -87,13 +87,13 @@ C {lab_pin.sym} 1420 120 0 1 {name=l29 lab=OUT}
 C {lab_pin.sym} 1380 150 0 0 {name=l30 lab=A}
 C {lab_pin.sym} 1420 180 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1420 150 0 1 {name=l32 lab=VSS}
-T {estimated wire loads (removed when drawn)} 1380 230 0 0 0.25 0.25 {}
-C {capa.sym} 1400 320 0 0 {name=CWOUT m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire loads (estimate; go when the block is drawn): 2 fF on A, F and OUT} 1380 230 0 0 0.25 0.25 {}
+C {capa.sym} 1400 320 0 0 {name=CWOUT m=1 value=2f}
 C {lab_pin.sym} 1400 290 0 1 {name=l33 lab=OUT}
 C {lab_pin.sym} 1400 350 0 1 {name=l34 lab=VSS}
-C {capa.sym} 1520 320 0 0 {name=CWA m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1520 320 0 0 {name=CWA m=1 value=2f}
 C {lab_pin.sym} 1520 290 0 1 {name=l35 lab=A}
 C {lab_pin.sym} 1520 350 0 1 {name=l36 lab=VSS}
-C {capa.sym} 1640 320 0 0 {name=CWF m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1640 320 0 0 {name=CWF m=1 value=2f}
 C {lab_pin.sym} 1640 290 0 1 {name=l37 lab=F}
 C {lab_pin.sym} 1640 350 0 1 {name=l38 lab=VSS}

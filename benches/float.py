@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""float: no node of the IP's analog blocks floats with EN low (command bench).
+
+Two transients of the whole buffer with EN low, lock low, code 0 on the pins, IN+ at VDD/2,
+the bench fixture (architecture, bench rules), 6 us each with uic: one from all nodes at 0 V,
+one with every net of the analog blocks (and the top's own nets) started at VDD. A node held
+only by off devices, or only by leakage, keeps a memory of its start; a driven node forgets it.
+Figure: max_dev_mv, the largest difference of any analog-block node between the two runs'
+end states (sika_meas.events.final_difference), and the node where it occurs (echoed).
+
+Run by signoff from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+SIGNOFF_VDD set; exits non-zero when a simulation or a measurement fails.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from sika_meas.events import final_difference  # noqa: E402
+from sika_meas.raw import read_raw  # noqa: E402
+
+ANALOG = ("bias", "input_stage", "trim_dac", "summing_stage", "output_stage", "schmitt")
+SUPPLIES = {"vdd", "vss", "0"}
+PREFIX = "xb.xdut"
+# The fixture's nets in the decks below: VDD VB EN_S INP_S TS_S M3_S M2_S M1_S M0_S LK_S FBON
+# FBONB OUTA OUT INN INN_S INN_DRV (EN low, lock low, code 0, gate closed, IN- not driven).
+XB_NODES = "VDD VB 0 INP_S 0 0 0 0 0 0 VDD 0 OA O N 0 0"
+# The controller's cells: the kit's own transistor netlists (signoff adds them to a deck's
+# netlist, not to a command bench's), included only where $SIGNOFF_NETLIST lacks them.
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def subckt_nets(text):
+    """Nets of each .subckt in a SPICE text: {name: (ports, internal nets)}."""
+    cells, name, ports, nets = {}, None, [], set()
+    text = re.sub(r"'[^']*'", "''", re.sub(r"\n\+", " ", text))  # quoted parameter expressions
+    lines = text.splitlines()
+    for line in lines:
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        key = tok[0].lower()
+        if key == ".subckt":
+            name, ports, nets = tok[1].lower(), [p.lower() for p in tok[2:] if "=" not in p], set()
+        elif key.startswith(".ends"):
+            if name:
+                cells[name] = (ports, sorted(nets - set(ports)))
+            name = None
+        elif name and key[0] in "xmrcd":
+            fields = [t for t in tok[1:] if "=" not in t]
+            conn = fields[:-1] if key[0] == "x" else fields[:2 if key[0] in "rcd" else 4]
+            nets.update(c.lower() for c in conn)
+    return cells
+
+
+def analog_nodes(cells, top_text, fixture_text):
+    """Hierarchical names of every net of each analog block instance and of the top.
+
+    The top's internal nets are PREFIX.net; its ports are the fixture's nets (xb.net), found
+    from the fixture's xdut line."""
+    top = subckt_nets(top_text)["sika_rail"]
+    nodes = set(f"{PREFIX}.{n}" for n in top[1] if n not in SUPPLIES)
+    xdut = [l.split() for l in fixture_text.lower().splitlines() if l.startswith("xdut")]
+    if len(xdut) != 1 or len(xdut[0]) != len(top[0]) + 2:
+        raise SystemExit("float: the fixture's xdut line does not match the top's ports")
+    fixture_ports = [l.split()[2:] for l in fixture_text.lower().splitlines() if l.startswith(".subckt")][0]
+    outer = dict(zip(fixture_ports, XB_NODES.lower().split()))
+    for n in xdut[0][1:-1]:
+        if n in SUPPLIES:
+            continue
+        n = outer.get(n, f"xb.{n}")
+        if n not in SUPPLIES:
+            nodes.add(n)
+    for line in top_text.splitlines():
+        tok = line.split()
+        if tok and tok[0].lower().startswith("x") and tok[-1].lower() in ANALOG:
+            ports, internal = cells[tok[-1].lower()]
+            nodes.update(f"{PREFIX}.{tok[0].lower()}.{n}" for n in internal if n not in SUPPLIES)
+    return sorted(nodes)
+
+
+def deck(env, vdd, nodes, high, raw, kit):
+    ic = "".join(f".ic v({n})={vdd}\n" for n in nodes) if high else ""
+    return f"""float {'all nodes high' if high else 'all nodes low'}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+{kit}.include {ROOT}/src/sika_rail.spice
+.include {ROOT}/build/tm_ctrl/tm_ctrl.spice
+.include {ROOT}/benches/fixture.sp
+vdd   VDD 0 {vdd}
+vbs   VB 0 {vdd}
+vin   INP_S 0 {vdd / 2}
+xb {XB_NODES} bench_fixture
+vo OA O 0
+{ic}.control
+set num_threads=1
+tran 5n 6u uic
+write {raw} {' '.join(f'v({n})' for n in nodes)}
+.endc
+.end
+"""
+
+
+def main():
+    env = os.environ
+    try:
+        out = Path(env["SIGNOFF_DIR"])
+        vdd = float(env["SIGNOFF_VDD"])
+        cells = subckt_nets(Path(env["SIGNOFF_NETLIST"]).read_text())
+    except (KeyError, OSError, ValueError) as exc:
+        print(f"float: cannot start: {exc}", file=sys.stderr)
+        return 1
+    missing = [c for c in ANALOG if c not in cells]
+    if missing:
+        print(f"float: cells missing from the netlist: {missing}", file=sys.stderr)
+        return 1
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    kit = "" if ".subckt sky130_fd_sc_hd__" in netlist.lower() else f".include {KIT_CELLS}\n"
+    nodes = analog_nodes(cells, (ROOT / "src/sika_rail.spice").read_text(),
+                         (ROOT / "benches/fixture.sp").read_text())
+    plots = []
+    for high in (False, True):
+        tag = "high" if high else "low"
+        sp, raw = out / f"float_{tag}.sp", out / f"float_{tag}.raw"
+        sp.write_text(deck(env, vdd, nodes, high, raw, kit))
+        r = subprocess.run(["ngspice", "-b", str(sp)], cwd=out, capture_output=True, text=True)
+        (out / f"float_{tag}.log").write_text(r.stdout + r.stderr)
+        if r.returncode != 0 or re.search(r"^\s*error", r.stdout + r.stderr, re.M | re.I):
+            print(f"float: ngspice failed on {sp} (see float_{tag}.log)", file=sys.stderr)
+            return 1
+        plots.append(read_raw(raw))
+    dev, where = final_difference(plots[0], plots[1], [f"v({n})" for n in nodes])
+    print(f"nodes compared: {len(nodes)}; largest difference at {where}")
+    print(f"max_dev_mv = {dev * 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
