@@ -44,12 +44,10 @@ from sika_meas.offset import vos as window_vos  # noqa: E402
 from sika_meas.pattern import decode_pwl, shift_bits, tester_pwl  # noqa: E402
 from sika_meas.raw import read_raw  # noqa: E402
 from sika_meas.tester import run_procedure  # noqa: E402
+from sika_meas.trim import NOMINAL_STEP  # noqa: E402
 from sika_meas.trim import pins_to_code  # noqa: E402
 
-# The tester's nominal step: the datasheet's typical step at 27 C (trim_step at tt). 290 uV is the
-# value the lead set before trim_step's tt figure was final (build/signoff/t3.sim.trim_step,
-# first run: steps 275 to 280 uV); replace it by trim_step's step_mean_uv at tt.
-S_NOM = 290e-6
+S_NOM = NOMINAL_STEP  # the datasheet's typical step (sika_meas.trim)
 
 T_EN = 1e-6          # EN low for 1 us from the EN-low operating point
 T_EDGE_EN = 5e-9     # EN, gate and IN- switch control edges
@@ -157,6 +155,10 @@ vinn  INN_S 0 pwl({inn})
 vdrv  INN_DRV 0 pwl({drv})
 xb VDD VB EN_S INP_S 0 0 0 0 0 0 FBON FBONB OA O N INN_S INN_DRV bench_fixture
 vo OA O 0
+* trtol=1: the controller's flip-flops are clocked by a Schmitt output, not a PWL corner, so no
+* breakpoint shortens the step at their clock edge; at the default trtol=7 they missed bits
+* (controller + both Schmitts alone, build/scratch/tester/c4.sp; with trtol=1, c8.sp, the code took).
+.option trtol=1
 .control
 set num_threads=1
 tran 1n {tm.stop:.12g} 0 {T_MAX:.12g}

@@ -29,9 +29,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from sika_meas.ngpipe import NgPipe  # noqa: E402
 from sika_meas.tester import run_procedure  # noqa: E402
+from sika_meas.trim import NOMINAL_STEP  # noqa: E402
 
-# The datasheet's typical step at 27 C: step_mean_uv of the trim_step bench at tt (schematic).
-S_NOM = 278e-6
+S_NOM = NOMINAL_STEP  # the datasheet's typical step (sika_meas.trim)
 TRIM_LIMIT = 250e-6
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 

@@ -26,6 +26,9 @@ CODE_MIN = -15
 CODE_MAX = 15
 STEP_MIN = 200e-6  # V, smallest step per code the specification allows
 STEP_MAX = 450e-6  # V, largest
+# The datasheet's typical step at 27 C, which the tester procedure uses as s_nom: the mean
+# step of the trim_step bench at tt (step_mean_uv = 277.84, schematic, signoff sim at tt).
+NOMINAL_STEP = 278e-6  # V
 
 
 class TrimError(MeasureError):
