@@ -44,3 +44,8 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 -include mk/*.mk
+
+# README plots from the last signoff run (needs matplotlib, in requirements.txt).
+.PHONY: plots
+plots:
+	python3 doc/plots.py

@@ -84,3 +84,9 @@ between blocks are noted where that happened.
 - **Command benches did not get the kit's standard-cell netlists** (signoff adds them to a
   deck's netlist, not to a command bench's). Fix: the command benches include the kit's own
   sky130_fd_sc_hd SPICE file where $SIGNOFF_NETLIST lacks the cells.
+
+## Open budget points
+
+- **Disabled current 0.99 uA at ff_hot** (supply bench, schematic, first full signoff run),
+  inside the specification's 1 uA stretch row but twice the architecture's 0.5 uA budget;
+  not yet broken down by block.

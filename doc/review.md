@@ -11,8 +11,8 @@ part it needs does not exist yet). Runs are schematic simulations unless marked.
 | DR-1 | Trim step 5 mV and cascode starvation when the DAC unit was IDAC | trim_step bench: every step of 30 pairs at every corner (row trim_step) | see README table (CI run); the operating point printing both cascode currents at codes +15 and -15 is not built (open) |
 | DR-2 | Wake-up at code +/-15 slowed by a DAC line fed by a unit diode | trim_dac reference diode carries all of IDAC; wakeup bench runs codes -15, 0, +15 at each input and corner (row wakeup) | see README table |
 | DR-3 | Feedback gate of standard-VT devices nearly off at mid-rail | fb_gate of nfet_01v8_lvt + pfet_01v8_lvt; fb_gate bench (project rows fb_gate_ron, fb_gate_cin at every corner); loop bench probes on the amplifier side of the gate | see README table |
-| DR-4 | AC/DC benches need an EN-high operating point | lock high and code on the pins in DC/AC benches; every register on the asynchronous reset; operating point seeded from a settled EN-low-to-high transient (benches/opseed.sp); op_diff_mv rows (op_seed_loop, op_seed_follower, op_seed_trim_step, op_seed_trim) | rows run; the planted cut of the start-up path is not built (pending fault) |
-| DR-5 | No-float check by operating points passes a node held by leakage | float command bench: two uic transients (all analog-block nets at 0 and at VDD), 6 us EN low, 99 nodes compared (row no_float) | see README table; the planted removal of one EN-low pull is not built (pending fault) |
+| DR-4 | AC/DC benches need an EN-high operating point | lock high and code on the pins in DC/AC benches; every register on the asynchronous reset; operating point seeded from a settled EN-low-to-high transient (benches/opseed.sp); op_diff_mv rows (op_seed_loop, op_seed_follower, op_seed_trim_step, op_seed_trim) | see README table; the planted cut of the start-up path is not built (pending fault_startup_cut) |
+| DR-5 | No-float check by operating points passes a node held by leakage | float command bench: two uic transients (all analog-block nets at 0 and at VDD), 6 us EN low, 99 nodes compared (row no_float) | see README table; planted fault input_stage_no_csp_pull (CSP's pull-down never on) must fail no_float: scratch run at tt gave 43.8 mV at CSP |
 | DR-6 | EN-low shorts through the n-pair and the floating pair | EN-low levels of every internal node in the leaf schematics; supply bench measures EN-low current at IN+ 0.15 V, VDD/2, VDD-0.15 V and with the gate open and IN- at each rail (row disabled_current) | see README table |
 | DR-7 | Tester slips (aborted shift, code that did not take, range, IN- left driven) | sika_meas.tester decisions with unit tests (tests/test_tester.py: aborted shift and retry, code that did not take, offset beyond range, driver left on IN-, data on the wrong edge in tests/test_pattern.py); tester bench (rows function_tt, function) | unit tests pass (make test); tester rows: see README table |
 | DR-8 | Class-AB stack does not fit with pfet_01v8 | MPO, floating PMOS and PMOS stack are pfet_01v8_lvt (xschem/output_stage.sch) | the output-stage operating-point bench (Iq, VFP, VDS-VDSAT margins at every corner) is not built (open) |
