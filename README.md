@@ -26,12 +26,46 @@ cannot be reached.
 
 ## Results
 
-From the CI run named below (`make check`, `signoff run signoff/sika_rail.toml`), all on the
-schematic (no layout is drawn yet), with the controller's gate netlist on the kit's
-transistor netlists. A row at tt; where the row is judged at other corners too, its worst
-corner is given as well.
+From the CI run named below (`make check`), all on the schematic (no layout is drawn yet),
+with the controller's gate netlist on the kit's transistor netlists. Each row at tt; where it
+is judged at other corners too, its worst corner as well.
 
-RESULTS_TABLE
+Run: `.ci/run` on a clean clone of commit 6bb41e4, 2026-12-25: `signoff run
+signoff/sika_rail.toml` ended SIGNOFF OPEN (27 of 28 spec items passed; the open one is the
+model row, not built), 12.5 min wall on 8 cores. Every figure is from the schematic (sch.).
+
+| row | limit | at tt | worst corner | bench |
+|---|---|---|---|---|
+| trimmed_offset (share of 40 seeds within 250 uV) | >= 0.95 | 1.0 (40 of 40), sch. | tt only | trim |
+| trimmed_offset_worst (stretch) | <= 250 uV | 147.5 uV, sch. | tt only | trim |
+| untrimmed_offset sigma (stretch) | none | 1.01 mV, sch. | tt only | trim |
+| offset_drift (stretch) | <= 2 uV/C | 2.87 uV/C worst seed, 5 of 40 above: missed, sch. | tt only | trim |
+| trim_step (all 30 steps) | 200 to 450 uV | 274.8 to 280.3 uV, sch. | 244.8 uV ss_cold, 322.3 uV ff_hot, sch. | trim_step |
+| wakeup (codes -15, 0, +15) | <= 2 us | 0.50 us (IN+ 0.2 V), sch. | 0.59 us ss_cold, sch. | wakeup |
+| phase_margin | >= 55 deg | 63.0 deg, sch. | 60.6 deg ff_hot VDD/2, sch. | loop |
+| ugb | >= 4 MHz | 5.94 MHz, sch. | 4.72 MHz ff_hot VDD-0.15, sch. | loop |
+| startup (IN+ 0.2 V, final value checked) | <= 2 us | 0.021 us, sch. | 0.021 us tt, sch. | startup |
+| follower_error | <= 3 mV | 0.95 mV, sch. | 1.86 mV ff_hot, sch. | follower |
+| supply_current | <= 400 uA | 158.2 uA, sch. | tt only | supply |
+| disabled_current (stretch) | <= 1 uA | (ff_hot only) | 0.993 uA ff_hot, sch. | supply |
+| no_float | <= 10 mV | 0.44 mV, sch. | 0.44 mV tt, sch. | float |
+| lockout | 0 changes | 0, sch. | 0 at every corner, sch. | lockout |
+| function_tt (tester procedure, 2 seeds) | <= 250 uV | 113.0 uV, sch. | tt only | tester |
+| function (every corner) | <= 250 uV | 113.0 uV, sch. | 113.0 uV tt, sch. | tester |
+| model_wakeup | <= 15 % | not built (pending) | | model |
+| logic_bench / logic_reset | 0 / 0 | 0 / 0 (Icarus, RTL) | | logic |
+| flow_violations / setup / hold slack | 0 / >= 0 / >= 0 ns | 0 / 18.04 / 0.29 ns (slow and fast Liberty) | | flow |
+
+The project's own rows (same run): op_diff_mv at most 0.127 mV (limit 1 mV) in the loop,
+follower, trim_step and trim benches; at ss_cold with IN+ at 0.45, 0.55 and 0.65 V (the input
+pairs' handover) phase margin at least 64.5 deg and UGB at least 7.9 MHz; feedback gate at most
+0.85 kohm (ss_cold) and 41 fF; Schmitt delay at most 3.2 ns, current at most 2.7 uA. Both
+planted faults (an EN-low pull-down cut in input_stage, a wrong ENTER key in the controller)
+were caught.
+
+![wake-up](doc/wakeup.png) ![offset against code](doc/trim_transfer.png)
+
+The plots are from the same benches at tt (`make plots` after a signoff run).
 
 What is not met, not built or not yet run stands in `signoff/pending`, which CI prints.
 

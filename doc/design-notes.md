@@ -9,8 +9,11 @@ between blocks are noted where that happened.
 - One trim seed, tt, schematic with the controller's gate netlist: about 38 CPU-s
   (`signoff sim signoff/sika_rail.toml trim --corner tt`, two seeds in 1 min 15 s of CPU),
   against the 1.5 CPU-min budget. One settling transient, then operating points only.
-- One tester run: see the tester bench entry below (measured by its bench run at tt and
-  ss_cold).
+- One tester run (the whole procedure on one seed, two or three passes), as the tester bench
+  prints it (cpu_min) in the CI run of commit 6bb41e4: 2.6 to 2.9 CPU-min at tt, 2.7 to 3.1
+  CPU-min at ss_cold, 2.4 to 2.6 at ff_hot, against the 10 CPU-min budget; a measure-only pass
+  costs about 12 s and a shift pass about 130 to 170 s (trtol=1, see below).
+- The whole `signoff run` in that CI run: 12.5 min wall, 91 CPU-min, on 8 cores.
 - Whole-circuit transients cost about 1.2 CPU-s per microsecond of simulated time for one
   buffer with its controller (supply bench: 20 us in 23 s at tt).
 
@@ -70,6 +73,15 @@ between blocks are noted where that happened.
   as an open point in the review table.
 
 ## Benches
+
+- **The controller's flip-flops missed bits in the whole-circuit transient** (tester bench, tt,
+  seed 1: the code -1 shifted in left the controller at 0, so the measured step was 0 and the
+  procedure retried). The Schmitt outputs carried the right 37 bits on the right edges; the
+  controller alone, clocked straight from a PWL source, worked. Cause: its clock is a Schmitt
+  output, which sets no breakpoint, and at the default trtol=7 ngspice crossed the flip-flops'
+  switching in steps of about 0.6 ns. Fix: `.option trtol=1` in the tester and lockout decks
+  (a 0.1 ns step cap also worked, 9 min a pass). The lockout bench with lock low then sees the
+  3 code-bit changes of +5 to -3 (scratch run at tt); before the fix it saw none.
 
 - **ngspice used the EN source's dc value for the transient's operating point** ("dc value used
   for op instead of transient time=0 value"), so a source `dc {vdd} pwl(0 0 ...)` started the

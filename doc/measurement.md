@@ -5,9 +5,13 @@ figures of the benches. Every function raises on an input it cannot use (a
 missing, empty, truncated or garbled file, NaN, a window outside the record, a
 signal that has not settled); none returns a zero or a default in place of a
 measurement. The command line `python3 -m sika_meas.cli` exits with status 1 on
-such an input and 2 on bad arguments. Tests: `python3 -m pytest -q tests`
+such an input and 2 on bad arguments; its `settle`, `vos` and `mean` take `--scale` for the
+printed unit, `settle --expect V --tolerance T` fails unless the final value lies within T of
+V (the startup bench: a dead buffer settled at VDD/2 is not a start), and `crossings` sums
+the crossings of several nodes (the lockout bench). Tests: `python3 -m pytest -q tests`
 (tests/test_raw.py, test_settle.py, test_offset.py, test_trim.py,
-test_pattern.py, test_tester.py, test_cli.py). The raw-file cases in
+test_pattern.py, test_tester.py, test_cli.py, test_events.py, test_ngpipe.py,
+test_tester_bench.py). The raw-file cases in
 tests/cases/ are written by tests/cases/make_raw_cases.sh from raw_rc.sp (two
 RC steps with tau = 100 ns and an AC sweep, whose answers are known in closed
 form); the tests derive the truncated, garbled and NaN cases from them.
@@ -28,6 +32,10 @@ form); the tests derive the truncated, garbled and NaN cases from them.
 | `pattern.shift_bits(code)` | the shifted bits | ENTER 0xB4E2, then S M3 M2 M1 M0, then EXIT 0x4B1D, MSB first: 37 bits | tester, lockout |
 | `pattern.tester_pwl(bits, t0, period, vdd, t_edge, vin_idle)` | the tester's source waveforms | PWL lists for IN+ (clock) and IN- (data): IN+ falls from its idle level to 0 at t0; bit k occupies t0 + k P .. t0 + (k+1) P, clock low the first half, high the second; data changes with each falling edge, so it is stable P/2 - t_edge on either side of the rising (sampling) edge; after the last bit IN+ goes from vdd straight back to its idle level (no extra rising edge) and IN- too. Linear edges of t_edge; ValueError above 10 MHz (high and low under 40 ns) | tester, lockout |
 | `pattern.decode_pwl(pwl_inp, pwl_inn, vdd, t_setup, t_hold)` | the bits the controller would read | IN- at each rising vdd/2 crossing of IN+, checked to stay within 10% of vdd of one rail from t_setup (20 ns) before to t_hold (20 ns) after; raises `PatternError` for data on the wrong edge | tests; tester (checking what it sends) |
+| `events.count_crossings(t, v, level, t_from)` | crossings of a level | pairs of consecutive samples on opposite sides of the level after t_from (a sample on the level keeps the side before it). Raises `EventError` for unequal arrays, NaN, t_from outside the record | lockout (code_changes: crossings of VDD/2 by the code bits, normalised) |
+| `events.final_difference(a, b, names)` | largest end-state difference | max over the named vectors of \|a[-1] - b[-1]\|, with the name; raises for a missing, empty, complex or NaN vector or an empty list | float (max_dev_mv between the all-low and all-high starts) |
+| `ngpipe.NgPipe(workdir)` | an ngspice session driven command by command (`ngspice -p`) | `run(*commands)` returns the output up to a marker and raises `NgPipeError` on an error line, a warning of an ignored netlist line, a missing vector or file, or a process that ends; `value(expr)` reads `print EXPR`; output limited by a line count | trim (one session a seed: the codes the procedure asks for as operating points) |
+| `trim.NOMINAL_STEP` | the datasheet's typical step, 278 uV | mean step of the trim_step bench at tt (schematic) | trim, tester (s_nom) |
 | `tester.TesterProcedure(s_nom)`, `tester.run_procedure(measure_fn, s_nom)` | the tester procedure's decisions | architecture, section "Tester procedure": see below | tester |
 
 ## The tester procedure as coded
