@@ -15,7 +15,10 @@ bench starts the buffer by a supply ramp.
 Now: the startup bench drives IN+ at 0.2 V with code 0, times the last entry of OUT into 1 mV
 of its final value from the moment VDD is up, and fails the run unless that final value lies
 within 3 mV of IN (``sika_meas.cli settle --expect 0.2 --tolerance 3e-3``, with a unit test of
-a settled but wrong final value).
+a settled but wrong final value), and the project's row startup_final holds OUT's final value
+to 0.197 to 0.203 V. Shown by a scratch run of the startup deck at tt with the bench's 10 uA
+bias removed (a dead bias): OUT settled at 1.30 V, which the old criterion timed as 1.38 us
+and passed; the new check fails it.
 
 2. A small offset gives c1 = 0 and a step of 0/0
 ------------------------------------------------
