@@ -22,7 +22,7 @@ C {ipin.sym} 300 -170 0 0 {name=p10 lab=PB}
 C {ipin.sym} 300 -140 0 0 {name=p11 lab=VSW}
 C {ipin.sym} 300 -110 0 0 {name=p12 lab=EN_I}
 C {ipin.sym} 450 -200 0 0 {name=p13 lab=ENB}
-T {n-pair MN1/MN2: nfet_01v8_lvt W=160 L=2 (320 um2 each, offset term about 0.5 mV); 8 uA a side in weak inversion gives gm_n about 0.2 mS,
+T {n-pair MN1/MN2: nfet_01v8_lvt W=160 L=2 (320 um2 each; estimated offset term about 0.5 mV); 8 uA a side in weak inversion gives gm_n of about 0.2 mS (estimate),
 which sets the trim step (I_lsb/gm_n, about 310 uV). lvt keeps VGS low, so the pair works with IN down to about VSW.
 MT: tail, 1.6 x the bias diode (W=10 L=2) gives 16 uA; L=2 for output resistance.} 0 40 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=MN1 L=2 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

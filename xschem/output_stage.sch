@@ -23,7 +23,7 @@ C {ipin.sym} 300 -170 0 0 {name=p10 lab=PB}
 C {ipin.sym} 300 -140 0 0 {name=p11 lab=NB}
 C {ipin.sym} 300 -110 0 0 {name=p12 lab=EN_I}
 C {ipin.sym} 450 -200 0 0 {name=p13 lab=ENB}
-T {MPO: pfet_01v8_lvt W=48 L=0.5 and MNO: nfet_01v8 W=60 L=0.5, about 45 uA quiescent each; L=0.5 for gain into 10 kohm,
+T {MPO: pfet_01v8_lvt W=48 L=0.5 and MNO: nfet_01v8 W=60 L=0.5, quiescent 78 uA at tt (scratch operating point; budget 90 uA); L=0.5 for gain into 10 kohm,
 widths for about 1.5 mA into the load and the 20 pF at the rails, and an output pole (gm_out/CL) near 3 x UGB.} 0 40 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=MPO L=0.5 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l1 lab=VDD}

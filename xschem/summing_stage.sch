@@ -24,7 +24,7 @@ C {ipin.sym} 300 -140 0 0 {name=p11 lab=VFP}
 C {ipin.sym} 300 -110 0 0 {name=p12 lab=VFN}
 C {ipin.sym} 450 -200 0 0 {name=p13 lab=EN_I}
 C {ipin.sym} 450 -170 0 0 {name=p14 lab=ENB}
-T {MC1/MC2: pfet_01v8_lvt W=80 L=1 (80 um2, offset term about 0.3 mV); lvt and wide so the VSG stays small and XP1/XP2 sit
+T {MC1/MC2: pfet_01v8_lvt W=80 L=1 (80 um2; estimated offset term about 0.3 mV); lvt and wide so the VSG stays small and XP1/XP2 sit
 0.15 V under VDD with the res loads; bulk at VDD.} 0 40 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=MC1 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l1 lab=XP1}

@@ -30,9 +30,9 @@ From the CI run named below (`make check`), all on the schematic (no layout is d
 with the controller's gate netlist on the kit's transistor netlists. Each row at tt; where it
 is judged at other corners too, its worst corner as well.
 
-Run: `.ci/run` on a clean clone of commit 6bb41e4, 2026-12-25: `signoff run
-signoff/sika_rail.toml` ended SIGNOFF OPEN (27 of 28 spec items passed; the open one is the
-model row, not built), 12.5 min wall on 8 cores. Every figure is from the schematic (sch.).
+Run: `.ci/run` on a clean clone of commit 343751e, 2026-12-25: `signoff run
+signoff/sika_rail.toml` ended SIGNOFF OPEN (28 of 29 spec items passed; the open one is the
+model row, not built); the whole .ci/run took 10.7 min wall on 8 cores. Every figure is from the schematic (sch.).
 
 | row | limit | at tt | worst corner | bench |
 |---|---|---|---|---|
@@ -59,7 +59,8 @@ model row, not built), 12.5 min wall on 8 cores. Every figure is from the schema
 The project's own rows (same run): op_diff_mv at most 0.127 mV (limit 1 mV) in the loop,
 follower, trim_step and trim benches; at ss_cold with IN+ at 0.45, 0.55 and 0.65 V (the input
 pairs' handover) phase margin at least 64.5 deg and UGB at least 7.9 MHz; feedback gate at most
-0.85 kohm (ss_cold) and 41 fF; Schmitt delay at most 3.2 ns, current at most 2.7 uA. Both
+0.85 kohm (ss_cold) and 41 fF; Schmitt delay at most 3.2 ns, current at most 2.7 uA; start-up
+with IN+ at 0.2 V ends with OUT at 0.1992 to 0.1999 V (row startup_final, 0.197 to 0.203). Both
 planted faults (an EN-low pull-down cut in input_stage, a wrong ENTER key in the controller)
 were caught.
 

@@ -12,8 +12,11 @@ between blocks are noted where that happened.
 - One tester run (the whole procedure on one seed, two or three passes), as the tester bench
   prints it (cpu_min) in the CI run of commit 6bb41e4: 2.6 to 2.9 CPU-min at tt, 2.7 to 3.1
   CPU-min at ss_cold, 2.4 to 2.6 at ff_hot, against the 10 CPU-min budget; a measure-only pass
-  costs about 12 s and a shift pass about 130 to 170 s (trtol=1, see below).
-- The whole `signoff run` in that CI run: 12.5 min wall, 91 CPU-min, on 8 cores.
+  costs about 12 s and a shift pass about 130 to 170 s (trtol=1, see below). In the CI run of
+  343751e, on a less loaded machine: 2.2 to 2.3 CPU-min at tt, 2.3 to 2.4 at ss_cold, 2.1 at
+  ff_hot.
+- The whole .ci/run: 12.5 min wall, 91 CPU-min (commit 6bb41e4); 10.7 min wall, 77 CPU-min
+  (commit 343751e), on 8 cores.
 - Whole-circuit transients cost about 1.2 CPU-s per microsecond of simulated time for one
   buffer with its controller (supply bench: 20 us in 23 s at tt).
 

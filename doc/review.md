@@ -4,11 +4,11 @@ The findings of the plan's design review (DR-1 to DR-11, each a failing case of 
 first written and its fix, now in the architecture), with the test, row or run that covers
 each in this project and its status now. Status words: **met** (the named row or test passes
 in the named run), **open** (listed in signoff/pending, with its reason), **not built** (the
-part it needs does not exist yet). Runs are schematic simulations unless marked; figures are from the CI run of commit 6bb41e4.
+part it needs does not exist yet). Runs are schematic simulations unless marked; figures are from the CI run of commit 343751e.
 
 | id | finding (short) | covered by | status |
 |---|---|---|---|
-| DR-1 | Trim step 5 mV and cascode starvation when the DAC unit was IDAC | trim_step bench: every step of 30 pairs at every corner (row trim_step) | met: steps 244.8 to 322.3 uV over the three corners (CI run of 6bb41e4); the operating point printing both cascode currents at codes +15 and -15 is not built (pending dr1_cascode_currents) |
+| DR-1 | Trim step 5 mV and cascode starvation when the DAC unit was IDAC | trim_step bench: every step of 30 pairs at every corner (row trim_step) | met: steps 244.8 to 322.3 uV over the three corners (CI run of 343751e); the operating point printing both cascode currents at codes +15 and -15 is not built (pending dr1_cascode_currents) |
 | DR-2 | Wake-up at code +/-15 slowed by a DAC line fed by a unit diode | trim_dac reference diode carries all of IDAC; wakeup bench runs codes -15, 0, +15 at each input and corner (row wakeup) | met: worst 0.59 us (ss_cold, IN+ 0.2 V) |
 | DR-3 | Feedback gate of standard-VT devices nearly off at mid-rail | fb_gate of nfet_01v8_lvt + pfet_01v8_lvt; fb_gate bench (project rows fb_gate_ron, fb_gate_cin at every corner); loop bench probes on the amplifier side of the gate | met: ron at most 0.85 kohm, 41 fF (ss_cold); PM at least 60.6 deg |
 | DR-4 | AC/DC benches need an EN-high operating point | lock high and code on the pins in DC/AC benches; every register on the asynchronous reset; operating point seeded from a settled EN-low-to-high transient (benches/opseed.sp); op_diff_mv rows (op_seed_loop, op_seed_follower, op_seed_trim_step, op_seed_trim) | met: op_diff_mv at most 0.127 mV; the planted cut of the start-up path is not built (pending fault_startup_cut) |
