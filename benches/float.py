@@ -14,12 +14,12 @@ SIGNOFF_VDD set; exits non-zero when a simulation or a measurement fails.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from sika_meas.bench import BenchError, kit_include, run_batch  # noqa: E402
 from sika_meas.events import final_difference  # noqa: E402
 from sika_meas.raw import read_raw  # noqa: E402
 
@@ -29,9 +29,6 @@ PREFIX = "xb.xdut"
 # The fixture's nets in the decks below: VDD VB EN_S INP_S TS_S M3_S M2_S M1_S M0_S LK_S FBON
 # FBONB OUTA OUT INN INN_S INN_DRV (EN low, lock low, code 0, gate closed, IN- not driven).
 XB_NODES = "VDD VB 0 INP_S 0 0 0 0 0 0 VDD 0 OA O N 0 0"
-# The controller's cells: the kit's own transistor netlists (signoff adds them to a deck's
-# netlist, not to a command bench's), included only where $SIGNOFF_NETLIST lacks them.
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def subckt_nets(text):
@@ -110,16 +107,16 @@ def main():
     try:
         out = Path(env["SIGNOFF_DIR"])
         vdd = float(env["SIGNOFF_VDD"])
-        cells = subckt_nets(Path(env["SIGNOFF_NETLIST"]).read_text())
+        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     except (KeyError, OSError, ValueError) as exc:
         print(f"float: cannot start: {exc}", file=sys.stderr)
         return 1
+    cells = subckt_nets(netlist)
     missing = [c for c in ANALOG if c not in cells]
     if missing:
         print(f"float: cells missing from the netlist: {missing}", file=sys.stderr)
         return 1
-    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    kit = "" if ".subckt sky130_fd_sc_hd__" in netlist.lower() else f".include {KIT_CELLS}\n"
+    kit = kit_include(netlist)  # the controller's cells
     nodes = analog_nodes(cells, (ROOT / "src/sika_rail.spice").read_text(),
                          (ROOT / "benches/fixture.sp").read_text())
     plots = []
@@ -127,10 +124,10 @@ def main():
         tag = "high" if high else "low"
         sp, raw = out / f"float_{tag}.sp", out / f"float_{tag}.raw"
         sp.write_text(deck(env, vdd, nodes, high, raw, kit))
-        r = subprocess.run(["ngspice", "-b", str(sp)], cwd=out, capture_output=True, text=True)
-        (out / f"float_{tag}.log").write_text(r.stdout + r.stderr)
-        if r.returncode != 0 or re.search(r"^\s*error", r.stdout + r.stderr, re.M | re.I):
-            print(f"float: ngspice failed on {sp} (see float_{tag}.log)", file=sys.stderr)
+        try:
+            run_batch(sp, out, out / f"float_{tag}.log")
+        except BenchError as exc:
+            print(f"float: {exc}", file=sys.stderr)
             return 1
         plots.append(read_raw(raw))
     dev, where = final_difference(plots[0], plots[1], [f"v({n})" for n in nodes])

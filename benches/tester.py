@@ -32,13 +32,13 @@ SIGNOFF_VDD set; exits non-zero when a simulation or a measurement fails.
 import os
 import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from sika_meas.bench import kit_include, ngspice_failed, run_batch  # noqa: E402,F401
 from sika_meas.common import MeasureError  # noqa: E402
 from sika_meas.offset import vos as window_vos  # noqa: E402
 from sika_meas.pattern import decode_pwl, shift_bits, tester_pwl  # noqa: E402
@@ -62,7 +62,6 @@ T_MAX = 20e-9        # largest time step (the same in every pass)
 # The controller's code nets (read for the log only; the tester sees just the pins).
 CODE_NETS = ("c4", "c3", "c2", "c1", "c0")
 PREFIX = "xb.xdut"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 class BenchError(Exception):
@@ -196,11 +195,6 @@ def cpu_seconds():
     return r.ru_utime + r.ru_stime
 
 
-def ngspice_failed(text):
-    return bool(re.search(r"^\s*error|^\s*fatal|simulation\(s\) aborted|timestep too small",
-                          text, re.M | re.I))
-
-
 def main():
     env = os.environ
     try:
@@ -211,7 +205,7 @@ def main():
     except (KeyError, OSError, ValueError) as exc:
         print(f"tester: cannot start: {exc}", file=sys.stderr)
         return 1
-    kit = "" if ".subckt sky130_fd_sc_hd__" in netlist_text.lower() else f".include {KIT_CELLS}\n"
+    kit = kit_include(netlist_text)
     print(f"tester: corner {env.get('SIGNOFF_CORNER', '?')}, seed {env.get('SIGNOFF_SEED', '-')}, "
           f"vdd {vdd}, s_nom {S_NOM * 1e6:.1f} uV")
     count = [0]
@@ -223,11 +217,7 @@ def main():
         sp, raw, log = out / f"tester_{tag}.sp", out / f"tester_{tag}.raw", out / f"tester_{tag}.log"
         sp.write_text(deck_text(code, vdd, header, netlist, kit, raw))
         c0 = cpu_seconds()
-        r = subprocess.run(["ngspice", "-b", str(sp)], cwd=out, capture_output=True, text=True)
-        text = r.stdout + r.stderr
-        log.write_text(text)
-        if r.returncode != 0 or ngspice_failed(text):
-            raise BenchError(f"ngspice failed on {sp} (see {log.name})")
+        text = run_batch(sp, out, log)
         if re.search(r"transient op", text, re.I):
             print(f"tester: note: {log.name}: ngspice fell back to a transient operating point",
                   file=sys.stderr)

@@ -21,19 +21,18 @@ op_diff_mv. Exits non-zero when the simulation or a measurement fails.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from sika_meas.bench import kit_include  # noqa: E402
 from sika_meas.ngpipe import NgPipe  # noqa: E402
 from sika_meas.tester import run_procedure  # noqa: E402
 from sika_meas.trim import NOMINAL_STEP  # noqa: E402
 
 S_NOM = NOMINAL_STEP  # the datasheet's typical step (sika_meas.trim)
 TRIM_LIMIT = 250e-6
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def deck(env, kit):
@@ -64,16 +63,16 @@ def main():
     except (KeyError, OSError) as exc:
         print(f"trim: cannot start: {exc}", file=sys.stderr)
         return 1
-    kit = "" if ".subckt sky130_fd_sc_hd__" in netlist.lower() else f".include {KIT_CELLS}"
+    kit = kit_include(netlist)  # the controller's cells
     sp = out / "trim.sp"
     sp.write_text(deck(env, kit))
     with open(out / "trim.log", "w") as log, NgPipe(out, log=log) as ng:
         first = ng.run(f"source {sp}")
         op_diff = ng.figure(first, "op_diff_mv")
         res = run_procedure(lambda code: (vos_at(ng, 0, 27), vos_at(ng, code or 0, 27), 0.0), S_NOM)
-        vos0 = vos_at(ng, 0, 27)
+        vos0 = res.passes[0].vos0  # the first pass's Vos(0); every pass repeats it within 50 uV
         final = res.code if res.accepted else 0
-        trimmed = abs(vos_at(ng, final, 27))
+        trimmed = res.vos_final if res.accepted else abs(vos0)
         drift = abs(vos_at(ng, final, 70) - vos_at(ng, final, 0)) / 70.0
     print(f"op_diff_mv = {op_diff:.6g}")
     print(f"vos_untrimmed_uv = {vos0 * 1e6:.6g}")

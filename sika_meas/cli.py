@@ -97,14 +97,14 @@ def main(argv=None):
     p.add_argument("--name", default="crossings")
 
     args = ap.parse_args(argv)
+    if args.cmd == "settle" and (args.expect is None) != (args.tolerance is None):
+        ap.error("--expect and --tolerance go together")
     try:
         if args.cmd == "settle":
             plot = _plot(args)
             t = _real(plot, plot.scale)
             v = _real(plot, args.node)
             val = settle_time(t, v, args.t0, args.band, final=args.final, final_window=args.window)
-            if (args.expect is None) != (args.tolerance is None):
-                ap.error("--expect and --tolerance go together")
             if args.expect is not None:
                 end = final_value(t, v, args.t0, args.window)
                 if not abs(end - args.expect) <= args.tolerance:
