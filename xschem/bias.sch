@@ -82,9 +82,9 @@ N 320 370 320 400 {}
 C {lab_pin.sym} 280 400 0 0 {name=l34 lab=EN_I}
 C {lab_pin.sym} 320 430 0 1 {name=l35 lab=PB}
 
-T {PCAS: RR is the top load's res_high_po at half its width (twice its resistance) carrying 9 uA from MCS,
-so the drop, and with it XP1/XP2, tracks the load resistors; MCR is the cascode's replica (same W/L, bulk VDD).} 500 340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 420 0 0 {name=RR W=1 L=52 model=res_high_po spiceprefix=X mult=1}
+T {PCAS: RR carries 9 uA from MCS and has twice the top load's squares (104 against 52), so its drop, and with it XP1/XP2,
+tracks the load resistors (0.3 V); MCR is the cascode's replica (same W/L, bulk VDD).} 500 340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 420 0 0 {name=RR W=1 L=104 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 390 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 580 420 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 600 450 0 1 {name=l38 lab=XR}
@@ -121,7 +121,8 @@ C {lab_pin.sym} 280 840 0 0 {name=l56 lab=ENB}
 N 320 840 320 870 {}
 C {lab_pin.sym} 320 870 0 1 {name=l57 lab=VSS}
 
-T {VSW: MWR is the n-pair device at the pair's current density (W=40 of 160 at 2 uA against 8 uA), on RW, about 0.1 V (one VDSAT of the tail) at 2 uA.} 500 660 0 0 0.25 0.25 {}
+T {VSW: MWR is the n-pair device at the pair's current density (W=40 of 160 at 2 uA against 8 uA), on RW, about 0.15 V at 2 uA:
+one tail VDSAT plus the switch's extra VGS at the whole tail current, so the tail stays saturated at IN 0.15 V.} 500 660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 720 0 0 {name=MWS L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 690 0 1 {name=l58 lab=VDD}
 N 620 690 620 720 {}
@@ -132,7 +133,7 @@ C {lab_pin.sym} 620 810 0 1 {name=l61 lab=VSW}
 C {lab_pin.sym} 580 840 0 0 {name=l62 lab=VSW}
 C {lab_pin.sym} 620 840 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 620 870 0 1 {name=l64 lab=VW}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 840 0 0 {name=RW W=0.35 L=54 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 840 0 0 {name=RW W=0.35 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 810 0 1 {name=l65 lab=VW}
 C {lab_pin.sym} 780 840 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 800 870 0 1 {name=l67 lab=VSS}

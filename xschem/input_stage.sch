@@ -69,13 +69,14 @@ C {lab_pin.sym} 370 730 0 1 {name=l25 lab=CSP}
 C {lab_pin.sym} 330 760 0 0 {name=l26 lab=INN}
 C {lab_pin.sym} 370 790 0 1 {name=l27 lab=XN2}
 N 370 730 370 760 {}
-T {Top loads RL1/RL2: res_high_po W=2 L=52 (about 8.5 kohm); about 18 uA each (tail/2 + cascode current + DAC full scale),
-about 0.15 V drop, so the PMOS cascodes above XP1/XP2 stay saturated. W=2 for matching (0.15 mV term).} 0 880 0 0 0.22 0.22 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1040 0 0 {name=RL1 W=2 L=52 model=res_high_po spiceprefix=X mult=1}
+T {Top loads RL1/RL2: res_high_po_2p85 L=148 (52 squares, about 16.9 kohm), about 19 uA each (tail/2 + cascode + DAC full scale).
+0.32 V drop: gm_n R_L of about 3.5 cuts the cascode and gain losses, and the cascodes keep 0.2 V of margin at ss_cold.
+W=2.85 is a drawable kit width; 422 um2 each for matching (about 0.1 mV term).} 0 880 0 0 0.22 0.22 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 100 1040 0 0 {name=RL1 W=2.85 L=148 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 1010 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 80 1040 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 100 1070 0 1 {name=l30 lab=XP1}
-C {sky130_fd_pr/res_high_po.sym} 350 1040 0 0 {name=RL2 W=2 L=52 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 350 1040 0 0 {name=RL2 W=2.85 L=148 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 350 1010 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 330 1040 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 350 1070 0 1 {name=l33 lab=XP2}
