@@ -8,7 +8,7 @@ LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists deps test sim check
-all: netlists logic
+all: netlists logic layout
 
 # Python packages the measurement code and its tests import.
 deps:

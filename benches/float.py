@@ -23,7 +23,7 @@ from sika_meas.bench import BenchError, kit_include, run_batch  # noqa: E402
 from sika_meas.events import final_difference  # noqa: E402
 from sika_meas.raw import read_raw  # noqa: E402
 
-ANALOG = ("bias", "input_stage", "trim_dac", "summing_stage", "output_stage", "schmitt")
+ANALOG = ("bias", "input_stage", "trim_dac", "trim_dec", "summing_stage", "output_stage", "schmitt")
 SUPPLIES = {"vdd", "vss", "0"}
 PREFIX = "xb.xdut"
 # The fixture's nets in the decks below: VDD VB EN_S INP_S TS_S M3_S M2_S M1_S M0_S LK_S FBON
@@ -61,10 +61,14 @@ def analog_nodes(cells, top_text, fixture_text):
     from the fixture's xdut line."""
     top = subckt_nets(top_text)["sika_rail"]
     nodes = set(f"{PREFIX}.{n}" for n in top[1] if n not in SUPPLIES)
-    xdut = [l.split() for l in fixture_text.lower().splitlines() if l.startswith("xdut")]
+    fixture = re.search(r"^\.subckt bench_fixture\s.*?^\.ends", fixture_text.lower(), re.M | re.S)
+    if not fixture:
+        raise SystemExit("float: no bench_fixture subcircuit in the fixture")
+    fixture_lines = fixture.group(0).splitlines()
+    xdut = [l.split() for l in fixture_lines if l.startswith("xdut")]
     if len(xdut) != 1 or len(xdut[0]) != len(top[0]) + 2:
         raise SystemExit("float: the fixture's xdut line does not match the top's ports")
-    fixture_ports = [l.split()[2:] for l in fixture_text.lower().splitlines() if l.startswith(".subckt")][0]
+    fixture_ports = fixture_lines[0].split()[2:]
     outer = dict(zip(fixture_ports, XB_NODES.lower().split()))
     for n in xdut[0][1:-1]:
         if n in SUPPLIES:

@@ -22,7 +22,8 @@
 .subckt sika_rail VDD VSS IBIAS EN INP INN OUT TRIM_S TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0 LOCK
 xbias VDD VSS IBIAS EN EN_I ENB PB NB PCAS NCAS VSW IDAC RDY bias
 xin   VDD VSS INP INN XP1 XP2 XN1 XN2 NB PB VSW EN_I ENB input_stage
-xdac  VDD VSS IDAC C4 C3 C2 C1 C0 XP1 XP2 EN_I ENB trim_dac
+xdec  VDD VSS C4 C3 C2 C1 C0 EN_I GLB0 GLB1 GLB2 GLB3 GRB0 GRB1 GRB2 GRB3 GVB0 GVB1 GVB2 GVB3 trim_dec
+xdac  VDD VSS IDAC GLB0 GLB1 GLB2 GLB3 GRB0 GRB1 GRB2 GRB3 GVB0 GVB1 GVB2 GVB3 XP1 XP2 EN_I ENB trim_dac
 xsum  VDD VSS XP1 XP2 XN1 XN2 GP GN PCAS NCAS VFP VFN EN_I ENB summing_stage
 xout  VDD VSS GP GN OUT GP GN VFP VFN PB NB EN_I ENB output_stage
 xsck  VDD VSS INP CLK SCH_EN schmitt
@@ -57,4 +58,16 @@ cw_c3   C3   VSS 12f    $ 100 um
 cw_c2   C2   VSS 12f    $ 100 um
 cw_c1   C1   VSS 12f    $ 100 um
 cw_c0   C0   VSS 12f    $ 100 um
+cw_glb0 GLB0 VSS 5f     $ 30 um, decoder to DAC switches
+cw_glb1 GLB1 VSS 5f     $ 30 um
+cw_glb2 GLB2 VSS 5f     $ 30 um
+cw_glb3 GLB3 VSS 5f     $ 30 um
+cw_grb0 GRB0 VSS 5f     $ 30 um
+cw_grb1 GRB1 VSS 5f     $ 30 um
+cw_grb2 GRB2 VSS 5f     $ 30 um
+cw_grb3 GRB3 VSS 5f     $ 30 um
+cw_gvb0 GVB0 VSS 5f     $ 30 um
+cw_gvb1 GVB1 VSS 5f     $ 30 um
+cw_gvb2 GVB2 VSS 5f     $ 30 um
+cw_gvb3 GVB3 VSS 5f     $ 30 um
 .ends sika_rail

@@ -82,13 +82,13 @@ N 320 370 320 400 {}
 C {lab_pin.sym} 280 400 0 0 {name=l34 lab=EN_I}
 C {lab_pin.sym} 320 430 0 1 {name=l35 lab=PB}
 
-T {PCAS: RR carries 9 uA from MCS and has twice the top load's squares (104 against 52), so its drop, and with it XP1/XP2,
-tracks the load resistors (0.3 V); MCR is the cascode's replica (same W/L, bulk VDD).} 500 340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 420 0 0 {name=RR W=1 L=104 model=res_high_po spiceprefix=X mult=1}
+T {PCAS: RR carries 9 uA from MCS and has twice the top load's squares (52 against 26), so its drop, and with it XP1/XP2,
+tracks the load resistors (0.15 V); MCR is the cascode's replica (same W/L, bulk VDD).} 500 340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 420 0 0 {name=RR W=1 L=52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 390 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 580 420 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 600 450 0 1 {name=l38 lab=XR}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 420 0 0 {name=MCR L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 420 0 0 {name=MCR L=2 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 390 0 1 {name=l39 lab=XR}
 C {lab_pin.sym} 780 420 0 0 {name=l40 lab=PCAS}
 C {lab_pin.sym} 820 420 0 1 {name=l41 lab=VDD}

@@ -41,13 +41,14 @@ C {lab_pin.sym} 580 200 0 0 {name=l10 lab=NB}
 C {lab_pin.sym} 620 230 0 1 {name=l11 lab=VSS}
 N 620 230 620 200 {}
 T {MSW: the current switch, the n-pair device size, so it takes the tail once IN falls about 50 mV under VSW (VSW = replica VGS + one VDSAT).
-MPM1/MPM2: 1:1 PMOS mirror, pfet_01v8_lvt W=10 L=1 (low VSG leaves headroom for the p-pair), feeds CSP.} 0 320 0 0 0.22 0.22 {}
+MPM1/MPM2: 1:1.4 PMOS mirror, pfet_01v8_lvt W=7 / W=10 L=1 (low VSG leaves headroom for the p-pair), feeds CSP;
+the p-pair gets 1.4 x the tail, since its gm/Id (about 17/V at L=0.25) is below the n-pair's (about 25/V).} 0 320 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 480 0 0 {name=MSW L=2 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 450 0 1 {name=l12 lab=PM}
 C {lab_pin.sym} 80 480 0 0 {name=l13 lab=VSW}
 C {lab_pin.sym} 120 510 0 1 {name=l14 lab=CSN}
 C {lab_pin.sym} 120 480 0 1 {name=l15 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 480 0 0 {name=MPM1 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 480 0 0 {name=MPM1 L=1 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 370 450 0 1 {name=l16 lab=VDD}
 C {lab_pin.sym} 330 480 0 0 {name=l17 lab=PM}
 C {lab_pin.sym} 370 510 0 1 {name=l18 lab=PM}
@@ -69,14 +70,14 @@ C {lab_pin.sym} 370 730 0 1 {name=l25 lab=CSP}
 C {lab_pin.sym} 330 760 0 0 {name=l26 lab=INN}
 C {lab_pin.sym} 370 790 0 1 {name=l27 lab=XN2}
 N 370 730 370 760 {}
-T {Top loads RL1/RL2: res_high_po_2p85 L=148 (52 squares, about 16.9 kohm), about 19 uA each (tail/2 + cascode + DAC full scale).
-0.32 V drop: gm_n R_L of about 3.5 cuts the cascode and gain losses, and the cascodes keep 0.2 V of margin at ss_cold.
-W=2.85 is a drawable kit width; 422 um2 each for matching (about 0.1 mV term).} 0 880 0 0 0.22 0.22 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 100 1040 0 0 {name=RL1 W=2.85 L=148 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {Top loads RL1/RL2: res_high_po_2p85 L=74 (26 squares, about 8.5 kohm), about 19 uA each (tail/2 + cascode + DAC full scale).
+0.15 V drop: at ff_hot with IN at 0.15 V, GP sits 0.3 V under VDD and the cascodes need the rest, so a larger drop starves them.
+W=2.85 is a drawable kit width; 211 um2 each for matching (about 0.15 mV term).} 0 880 0 0 0.22 0.22 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 100 1040 0 0 {name=RL1 W=2.85 L=74 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 1010 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 80 1040 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 100 1070 0 1 {name=l30 lab=XP1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 350 1040 0 0 {name=RL2 W=2.85 L=148 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 350 1040 0 0 {name=RL2 W=2.85 L=74 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 350 1010 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 330 1040 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 350 1070 0 1 {name=l33 lab=XP2}
@@ -96,13 +97,3 @@ C {lab_pin.sym} 620 1270 0 1 {name=l40 lab=CSP}
 C {lab_pin.sym} 580 1300 0 0 {name=l41 lab=ENB}
 C {lab_pin.sym} 620 1330 0 1 {name=l42 lab=VSS}
 N 620 1330 620 1300 {}
-T {wire loads (estimate; they go when the block is drawn): 2 fF on each internal node} 900 40 0 0 0.22 0.22 {}
-C {capa.sym} 950 140 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 950 110 0 1 {name=l43 lab=CSN}
-C {lab_pin.sym} 950 170 0 1 {name=l44 lab=VSS}
-C {capa.sym} 1050 140 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 1050 110 0 1 {name=l45 lab=CSP}
-C {lab_pin.sym} 1050 170 0 1 {name=l46 lab=VSS}
-C {capa.sym} 1150 140 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 1150 110 0 1 {name=l47 lab=PM}
-C {lab_pin.sym} 1150 170 0 1 {name=l48 lab=VSS}

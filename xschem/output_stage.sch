@@ -6,7 +6,7 @@ S {}
 E {}
 T {output_stage: class AB. MPO/MNO drive OUT; the floating pair MFP/MFN between GP and GN sets their quiescent current by
 two translinear loops: VDD-VP1-VFP (DP1, DP2) against VDD-GP (MPO) and GP-VFP (MFP); VSS-VN1-VFN (DN1, DN2) against GN (MNO)
-and VFN-GN (MFN). The PMOS side is pfet_01v8_lvt: two pfet_01v8 VSG of about 1 V do not fit in 1.71 V.
+and VFN-GN (MFN). Each loop is one device type, lvt, so Iq is a ratio of W/L: two standard-VT VGS do not fit in 1.71 V at ss_cold.
 Miller compensation: MIM caps from OUT to CCP (= GP) and CCN (= GN) through zero-nulling res_high_po resistors.
 GP or GN falling raises OUT. EN low: GP at VDD, GN at VSS (summing stage), so MPO and MNO are off and OUT is high impedance;
 pull-ups hold VFP, VP1 at VDD, pull-downs hold VFN, VN1 at VSS; MSP (NB) and MSN (PB) are off.} 0 -400 0 0 0.3 0.3 {}
@@ -23,31 +23,31 @@ C {ipin.sym} 300 -170 0 0 {name=p10 lab=PB}
 C {ipin.sym} 300 -140 0 0 {name=p11 lab=NB}
 C {ipin.sym} 300 -110 0 0 {name=p12 lab=EN_I}
 C {ipin.sym} 450 -200 0 0 {name=p13 lab=ENB}
-T {MPO: pfet_01v8_lvt W=48 L=0.5 and MNO: nfet_01v8 W=60 L=0.5, quiescent 78 uA at tt (scratch operating point; budget 90 uA); L=0.5 for gain into 10 kohm,
+T {MPO: pfet_01v8_lvt W=48 L=0.5 and MNO: nfet_01v8_lvt W=60 L=0.5, Iq 63 / 86 / 106 uA at ss_cold / tt / ff_hot (budget 90 uA); L=0.5 for gain into 10 kohm,
 widths for about 1.5 mA into the load and the 20 pF at the rails, and an output pole (gm_out/CL) near 3 x UGB.} 0 40 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=MPO L=0.5 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 80 200 0 0 {name=l2 lab=GP}
 C {lab_pin.sym} 120 230 0 1 {name=l3 lab=OUT}
 N 120 170 120 200 {}
-C {sky130_fd_pr/nfet_01v8.sym} 350 200 0 0 {name=MNO L=0.5 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 350 200 0 0 {name=MNO L=0.5 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 370 170 0 1 {name=l4 lab=OUT}
 C {lab_pin.sym} 330 200 0 0 {name=l5 lab=GN}
 C {lab_pin.sym} 370 230 0 1 {name=l6 lab=VSS}
 N 370 230 370 200 {}
-T {Floating pair MFP (pfet_01v8_lvt W=4 L=0.5, bulk on its source GP) and MFN (nfet_01v8 W=2 L=0.5): 1/12 and 1/30 of the output devices.} 0 320 0 0 0.22 0.22 {}
+T {Floating pair MFP (pfet_01v8_lvt W=4 L=0.5, bulk on its source GP) and MFN (nfet_01v8_lvt W=2 L=0.5): 1/12 and 1/30 of the output devices.} 0 320 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 480 0 0 {name=MFP L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 450 0 1 {name=l7 lab=GP}
 C {lab_pin.sym} 80 480 0 0 {name=l8 lab=VFP}
 C {lab_pin.sym} 120 510 0 1 {name=l9 lab=GN}
 N 120 450 120 480 {}
-C {sky130_fd_pr/nfet_01v8.sym} 350 480 0 0 {name=MFN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 350 480 0 0 {name=MFN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 370 450 0 1 {name=l10 lab=GP}
 C {lab_pin.sym} 330 480 0 0 {name=l11 lab=VFN}
 C {lab_pin.sym} 370 510 0 1 {name=l12 lab=GN}
 C {lab_pin.sym} 370 480 0 1 {name=l13 lab=VSS}
 T {PMOS stack DP1/DP2: pfet_01v8_lvt W=4 L=0.5 diodes (DP2 bulk on VP1) on MSP, nfet W=6 L=2 from NB (about 4 uA).
-NMOS stack DN1 (W=3.3 L=0.5) / DN2 (W=2 L=0.5) diodes on MSN, pfet W=4 L=2 from PB (about 4 uA).
+NMOS stack DN1 (W=3.3 L=0.5) / DN2 (W=2 L=0.5) nfet_01v8_lvt diodes on MSN, pfet W=4 L=2 from PB (about 4 uA).
 Each stack plus one VDSAT stays 0.1 V under 1.71 V at ss_cold.} 0 600 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 760 0 0 {name=DP1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 730 0 1 {name=l14 lab=VDD}
@@ -64,12 +64,12 @@ C {lab_pin.sym} 620 730 0 1 {name=l20 lab=VFP}
 C {lab_pin.sym} 580 760 0 0 {name=l21 lab=NB}
 C {lab_pin.sym} 620 790 0 1 {name=l22 lab=VSS}
 N 620 790 620 760 {}
-C {sky130_fd_pr/nfet_01v8.sym} 850 760 0 0 {name=DN1 L=0.5 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 850 760 0 0 {name=DN1 L=0.5 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 870 730 0 1 {name=l23 lab=VN1}
 C {lab_pin.sym} 830 760 0 0 {name=l24 lab=VN1}
 C {lab_pin.sym} 870 790 0 1 {name=l25 lab=VSS}
 N 870 790 870 760 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 760 0 0 {name=DN2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 760 0 0 {name=DN2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 730 0 1 {name=l26 lab=VFN}
 C {lab_pin.sym} 1080 760 0 0 {name=l27 lab=VFN}
 C {lab_pin.sym} 1120 790 0 1 {name=l28 lab=VN1}
@@ -80,15 +80,15 @@ C {lab_pin.sym} 1330 760 0 0 {name=l31 lab=PB}
 C {lab_pin.sym} 1370 790 0 1 {name=l32 lab=VFN}
 N 1370 730 1370 760 {}
 T {Miller: CMP/CMN cap_mim_m3_1 24 x 24 um (about 1.2 pF each) from OUT to the zero-nulling resistors RZP/RZN
-(res_high_po W=2 L=50, about 8 kohm, near 1/gm of the output devices, moving the right-half-plane zero out).} 0 880 0 0 0.22 0.22 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1040 0 0 {name=RZP W=2 L=50 model=res_high_po spiceprefix=X mult=1}
+(res_high_po W=2 L=70, about 11 kohm: the zero moves into the left half plane and buys back the phase of the cascodes' pole).} 0 880 0 0 0.22 0.22 {}
+C {sky130_fd_pr/res_high_po.sym} 100 1040 0 0 {name=RZP W=2 L=70 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 1010 0 1 {name=l33 lab=CCP}
 C {lab_pin.sym} 80 1040 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 100 1070 0 1 {name=l35 lab=CZP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 1040 0 0 {name=CMP model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 350 1010 0 1 {name=l36 lab=CZP}
 C {lab_pin.sym} 350 1070 0 1 {name=l37 lab=OUT}
-C {sky130_fd_pr/res_high_po.sym} 600 1040 0 0 {name=RZN W=2 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1040 0 0 {name=RZN W=2 L=70 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1010 0 1 {name=l38 lab=CCN}
 C {lab_pin.sym} 580 1040 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 600 1070 0 1 {name=l40 lab=CZN}

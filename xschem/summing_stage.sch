@@ -24,14 +24,14 @@ C {ipin.sym} 300 -140 0 0 {name=p11 lab=VFP}
 C {ipin.sym} 300 -110 0 0 {name=p12 lab=VFN}
 C {ipin.sym} 450 -200 0 0 {name=p13 lab=EN_I}
 C {ipin.sym} 450 -170 0 0 {name=p14 lab=ENB}
-T {MC1/MC2: pfet_01v8_lvt W=80 L=1 (80 um2; estimated offset term about 0.3 mV); lvt and wide so the VSG stays small and XP1/XP2 sit
-0.15 V under VDD with the res loads; bulk at VDD.} 0 40 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=MC1 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MC1/MC2: pfet_01v8_lvt W=160 L=2 (320 um2): L=2 doubles gm ro (loop gain +6 dB) and quarters the offset term's variance;
+lvt and wide so the VSG stays small and XP1/XP2 sit 0.15 V under VDD with the res loads; bulk at VDD.} 0 40 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=MC1 L=2 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l1 lab=XP1}
 C {lab_pin.sym} 80 200 0 0 {name=l2 lab=PCAS}
 C {lab_pin.sym} 120 230 0 1 {name=l3 lab=GP}
 C {lab_pin.sym} 120 200 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 200 0 0 {name=MC2 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 200 0 0 {name=MC2 L=2 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 370 170 0 1 {name=l5 lab=XP2}
 C {lab_pin.sym} 330 200 0 0 {name=l6 lab=PCAS}
 C {lab_pin.sym} 370 230 0 1 {name=l7 lab=A}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 120 730 0 1 {name=l23 lab=A}
 C {lab_pin.sym} 80 760 0 0 {name=l24 lab=VFP}
 C {lab_pin.sym} 120 790 0 1 {name=l25 lab=B}
 N 120 730 120 760 {}
-C {sky130_fd_pr/nfet_01v8.sym} 350 760 0 0 {name=MFN2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 350 760 0 0 {name=MFN2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 370 730 0 1 {name=l26 lab=A}
 C {lab_pin.sym} 330 760 0 0 {name=l27 lab=VFN}
 C {lab_pin.sym} 370 790 0 1 {name=l28 lab=B}
