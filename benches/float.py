@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""float: no node of the IP's analog blocks floats with EN low (command bench).
-
-Two transients of the whole buffer with EN low, lock low, code 0 on the pins, IN+ at VDD/2,
-the bench fixture (architecture, bench rules), 6 us each with uic: one from all nodes at 0 V,
-one with every net of the analog blocks (and the top's own nets) started at VDD. A node held
-only by off devices, or only by leakage, keeps a memory of its start; a driven node forgets it.
-Figure: max_dev_mv, the largest difference of any analog-block node between the two runs'
-end states (sika_meas.events.final_difference), and the node where it occurs (echoed).
-
-Run by signoff from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_VDD set; exits non-zero when a simulation or a measurement fails.
-"""
+"""float: no node of the analog blocks floats with EN low (command bench)."""
 
 import os
 import re
@@ -84,6 +73,8 @@ def analog_nodes(cells, top_text, fixture_text):
     return sorted(nodes)
 
 
+# A node held only by off devices or leakage keeps a memory of its start, so two uic starts
+# (all nodes low, all high) end apart; a driven node forgets it.
 def deck(env, vdd, nodes, high, raw, kit):
     ic = "".join(f".ic v({n})={vdd}\n" for n in nodes) if high else ""
     return f"""float {'all nodes high' if high else 'all nodes low'}

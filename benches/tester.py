@@ -154,10 +154,10 @@ vinn  INN_S 0 pwl({inn})
 vdrv  INN_DRV 0 pwl({drv})
 xb VDD VB EN_S INP_S 0 0 0 0 0 0 FBON FBONB OA O N INN_S INN_DRV bench_fixture
 vo OA O 0
-* trtol=1: the controller's flip-flops are clocked by a Schmitt output, not a PWL corner, so no
-* breakpoint shortens the step at their clock edge; at the default trtol=7 they missed bits
-* (controller + both Schmitts alone, build/scratch/tester/c4.sp; with trtol=1, c8.sp, the code took).
-.option trtol=1
+* trtol=1: the flip-flops' clock is a Schmitt output, which sets no breakpoint, so the default
+* step crosses their edges too coarsely. gear: the trapezoidal rule rings on IN- (the 20 to
+* 33 uV read between IN- and OUT) and made a shifted +1 miss.
+.option trtol=1 method=gear
 .control
 set num_threads=1
 tran 1n {tm.stop:.12g} 0 {T_MAX:.12g}

@@ -1,34 +1,188 @@
-sika-rail: cases from the second review of the plan
-====================================================
+sika-rail review table
+======================
 
-Cases found by reading the plan and the specification (no simulation), which held for the
-plan as written, and what the project does about each.
+This is the one table of review findings for sika-rail. It holds the faults found in the plan
+before any circuit (DR-1 to DR-11), the two cases of the plan's second review (SR-1, SR-2), the
+faults found by reviewing the first cut on transistors (FC-1 to FC-9), and those met while the
+input stage was drawn (LY-1). Each row gives the failing case, its severity, the fix (or the
+reason there is none) and the row, test or run that covers it.
 
-1. Start-up that never happens passes the start-up row
-------------------------------------------------------
+Severity is **high** where a row of the specification would fail or a bench would measure
+something other than what its row says, **medium** where a budget or design target is missed
+while the rows hold, and **low** for method and documents. Figures come from the runs that
+doc/design-notes.md and the README name.
 
-With EN held high through a VDD ramp, a dead bias leaves the output devices off and the
-10 kohm load holds OUT at VDD/2. The row times OUT into 1 mV of its own final value, so a
-dead part settles at once; with IN at VDD/2 even a comparison with IN would pass. No other
-bench starts the buffer by a supply ramp.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
 
-Now: the startup bench drives IN+ at 0.2 V with code 0, times the last entry of OUT into 1 mV
-of its final value from the moment VDD is up, and fails the run unless that final value lies
-within 3 mV of IN (``sika_meas.cli settle --expect 0.2 --tolerance 3e-3``, with a unit test of
-a settled but wrong final value), and the project's row startup_final holds OUT's final value
-to 0.197 to 0.203 V. Shown by a scratch run of the startup deck at tt with the bench's 10 uA
-bias removed (a dead bias): OUT settled at 1.30 V, which the old criterion timed as 1.38 us
-and passed; the new check fails it.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - Trim step at VDD/2: a DAC unit of IDAC gives 5 mV a step, and full scale starves the PMOS
+       cascodes from code 7 up.
+     - high
+     - I_lsb = IDAC/16 (62.5 nA); top-load current per side at least twice (I_tail/2 + full
+       scale).
+     - Row trim_step at every corner; row cascode_full_scale (oppoint bench: both cascode
+       currents at codes +15 and -15 above half their code-0 value, every corner).
+   * - DR-2
+     - Wake-up at code +15 or -15, ss_cold: a DAC gate line fed by one unit's current charges in
+       about 5 us, and a bench at code 0 never sees it.
+     - high
+     - The reference diode carries all of IDAC; the wakeup bench runs codes -15, 0 and +15.
+     - Row wakeup, both inputs, three codes, every corner, extracted core.
+   * - DR-3
+     - Phase margin at VDD/2, ss_cold: a standard-VT feedback gate is nearly off at mid-rail, and a
+       loop broken between gate and INN hides its pole.
+     - high
+     - fb_gate of nfet_01v8_lvt and pfet_01v8_lvt; the loop bench injects on the amplifier side.
+     - Rows fb_gate_ron and fb_gate_cin (every corner); rows phase_margin and ugb.
+   * - DR-4
+     - AC and DC benches need an EN-high operating point; a failed one silently becomes a
+       transient operating point.
+     - high
+     - Lock high and the code on the pins in DC and AC benches; every register on the
+       asynchronous reset; the operating point seeded from a settled transient from EN low.
+     - Rows op_seed_loop, op_seed_follower, op_seed_trim_step, op_seed_trim, op_seed_oppoint.
+       The planted cut of the start-up path is not built yet (signoff/pending).
+   * - DR-5
+     - A no-float check by operating points passes a node held only by leakage.
+     - high
+     - float bench: two transients with uic from all nodes low and all nodes high, EN low.
+     - Row no_float; planted fault input_stage_no_csp_pull (CSP's pull-down gate on VSS, in the
+       schematic and the layout script alike) must fail it.
+   * - DR-6
+     - EN low at ff_hot with IN above 0.4 V: the n-pair turns on from VDD through the loads, and
+       the floating pair shorts GP's pull-up to GN's pull-down.
+     - high
+     - The EN-low level of every internal node is set in the leaf schematics.
+     - supply bench: EN-low current at IN 0.15 V, VDD/2, VDD-0.15 V and with IN- at each rail
+       (stretch row disabled_current).
+   * - DR-7
+     - Tester slips: an aborted shift, a code that did not take, an offset beyond the range, IN-
+       still driven when the gate closes.
+     - high
+     - EN low before every entry; gate and driver order; the step check with two retries; clamp
+       and reject.
+     - Unit tests of sika_meas.tester and sika_meas.pattern; rows function_tt and function;
+       rows codeshift_code and codeshift_step (lock low: +15, -15 and -10 shifted in at 10 MHz, code
+       nets and the DAC step checked, every corner).
+   * - DR-8
+     - Class-AB stacks at ss_cold: two pfet_01v8 VSG do not fit in 1.71 V.
+     - high
+     - MPO, the floating PMOS and the PMOS stack in pfet_01v8_lvt (and, after FC-1, the NMOS loop
+       in nfet_01v8_lvt).
+     - Rows class_ab_margin (VDS - VDSAT of stacks, their sources and the floating pair at least
+       50 mV) and class_ab_iq, oppoint bench, every corner.
+   * - DR-9
+     - A PMOS tail with a PMOS switch is in triode at VDD/2, ss_cold; a gap opens between the
+       pairs.
+     - high
+     - NMOS tail, one NMOS switch at the n-pair's source feeding the p-pair through a PMOS
+       mirror; p-pair at short L with its bulk on its source.
+     - Row input_stage_tail (signoff/input_stage.toml: tail current within 10% at 0.15 V, VDD/2
+       and VDD-0.15 V, every corner, extracted); rows input_regions_pm and input_regions_ugb
+       (0.45, 0.55, 0.65 V at ss_cold).
+   * - DR-10
+     - Offset at ss_cold: the PMOS cascodes add about 0.8 mV, so 15 steps cover only 3 sigma.
+     - medium
+     - Larger cascodes (now W=160 L=2); a contribution table from a sensitivity run.
+     - Table in doc/design-notes.md (make offset-terms, three corners); row untrimmed_offset
+       prints the 40-seed sigma.
+   * - DR-11
+     - CI time with the controller's gate netlist in every whole-circuit run.
+     - medium
+     - One settling transient a trim seed, codes as operating points in one ngspice session.
+     - The CI log; run times in doc/design-notes.md.
+   * - SR-1
+     - A start-up that never happens passes the start-up row: a dead bias leaves OUT at VDD/2
+       through the load, which looks settled.
+     - high
+     - IN+ at 0.2 V; the run fails unless OUT ends within 3 mV of IN+.
+     - Row startup_final (0.197 to 0.203 V) and the settle check's --expect. A scratch run with
+       the bias removed settled at 1.30 V and failed the new check.
+   * - SR-2
+     - A small offset gives c1 = 0 and a step of 0/0, so a good part is rejected.
+     - medium
+     - Shift +1 where c1 rounds to 0; a c2 of 0 is measured without a shift.
+     - Unit tests in tests/test_trim.py and tests/test_tester.py.
+   * - FC-1
+     - Class-AB bias at ss_cold: MSN in triode (-73 mV), Iq 50.5 uA against 81.0 at tt, the output
+       pole at 1.65 x UGB.
+     - high
+     - The NMOS translinear loop (DN1, DN2, MFN, MNO, MFN2) in nfet_01v8_lvt.
+     - Rows class_ab_margin and class_ab_iq (62.0 / 85.1 / 105.1 uA at ss_cold / tt / ff_hot).
+   * - FC-2
+     - The first stage's gain is lost in the loads: 63.2 dB at tt VDD/2, 38.8 dB at ff_hot
+       VDD-0.15 V.
+     - medium
+     - Longer PMOS cascodes (+5 to +6.5 dB) with the Miller zero moved to keep the phase. Larger
+       loads and a wider MPO were tried and not kept (design notes). The 80 dB and 55 dB targets
+       are not met.
+     - Stretch rows dc_loop_gain_mid and dc_loop_gain_ends; signoff/pending
+       (dc_loop_gain_target).
+   * - FC-3
+     - The PMOS cascodes were the largest offset term (0.79 mV of 1.12 mV) and set most of the
+       drift.
+     - medium
+     - Cascodes at four times the area (0.36 mV at tt). A larger summing mirror cost 6 deg of
+       phase margin at ff_hot and was not kept, so the mirror (0.61 mV) is now the largest term.
+     - DR-10 table; rows untrimmed_offset and offset_drift (stretch).
+   * - FC-4
+     - The tail left saturation at IN+ 0.15 V, so the p-pair got 14.9 uA (tt) and 13.9 uA
+       (ff_hot) against 16.7 uA.
+     - high
+     - VSW raised about 50 mV (its replica resistor RW at L=80).
+     - Row input_stage_tail.
+   * - FC-5
+     - op_diff_mv of 0.025 mV against a 1 mV bound reads to signoff as a figure without its unit
+       prefix, so a single-corner run flips the row to "not measured".
+     - medium
+     - as_printed = ["op_diff_mv"] on the loop, follower, trim_step and oppoint benches.
+     - `signoff sim signoff/sika_rail.toml loop --corner tt --at vin=vdd/2` judges op_seed_loop.
+   * - FC-6
+     - A deck run by hand without the kit's ngbehavior=hsa reads W of an nf > 1 device as the
+       finger width, a different circuit.
+     - medium
+     - sika_meas.bench.run_batch and sika_meas.ngpipe ask the session for ngbehavior and fail
+       unless it is hsa; tests/cases/make_raw_cases.sh brings the kit's own spinit.
+     - Unit tests in tests/test_bench_util.py and tests/test_ngpipe.py: a session without the
+       setting, or with another value, fails.
+   * - FC-7
+     - The follower sweep ended 5 mV short of 0.15 V and VDD-0.15 V at 1.71 and 1.89 V; the
+       start-up bench fed the bias and the load's reference before the chip had a supply.
+     - high
+     - The follower sweeps whole-number step counters into a B source, so both ends are met
+       exactly at any supply. The startup bench feeds IBIAS through a PMOS mirror on the
+       ramping bench supply and ramps the load's VDD/2 reference with VDD.
+     - Row follower_error (the bench prints its first and last input); rows startup,
+       startup_final and startup_over_vdd (OUT at most 0.1 V above VDD during the ramp), every
+       corner.
+   * - FC-8
+     - The review table was in two files, without severity.
+     - low
+     - This file; doc/review.md is gone.
+     - None needed.
+   * - FC-9
+     - Decks and scripts opened with summaries and full explanations, against the house style.
+     - low
+     - The files touched in this cut, the README and doc/ rewritten to the house style.
+     - None needed.
+   * - LY-1
+     - The drawn block's bench showed the p-pair's gm 34% under the n-pair's (133 to 152 uS
+       against 182 to 250 uS), against equal gm within 20%.
+     - medium
+     - The PMOS mirror feeding the p-pair is 1:1.4.
+     - Row input_stage_gm (at least 160 uS at 0.15 V, VDD/2 and VDD-0.15 V, extracted).
 
-2. A small offset gives c1 = 0 and a step of 0/0
-------------------------------------------------
+Open points below the bar:
 
-With Vos(0) = +100 uV and a nominal step of 310 uV, c1 = round(-0.32) = 0: shifting 0 in
-changes nothing, the part's step is 0/0, the step check fails twice and a part that already
-meets 250 uV is rejected (about 12% of parts at the budgeted 1.0 mV sigma). Accepting c1 = 0
-instead would let a part pass without test mode working.
-
-Now: where c1 rounds to 0 the procedure shifts +1 in to measure the part's step
-(``sika_meas.trim.first_code``), then computes c2 as planned, 0 allowed; a c2 of 0 is measured
-by an EN-low-to-high pass with no shift, so no step is checked on a code of 0. The trim
-bench's seed 2 at tt (Vos(0) = +113 uV) takes this path.
+- "Every sampled bit is the same in follower operation" holds only for clean signals: the
+  controller's Icarus bench shows that a slow random signal with 2 mV of noise gives mixed bits
+  (1 in 43). Only ENTER never being seen is held. Lock high removes the path.
+- The disabled current at ff_hot is 0.99 uA, inside the 1 uA stretch row but twice the
+  architecture's 0.5 uA budget, and not yet broken down by block.

@@ -13,11 +13,16 @@ run() sends its commands and then an echo of a unique marker, and returns what n
 printed up to the marker. Anything ngspice calls an error, a process that ends, or a value
 that does not parse raises NgPipeError; nothing is read as a zero. Each run() is also limited
 by a count of output lines (max_lines), not by time.
+
+A new session first asks ngspice for ngbehavior and raises NgPipeError unless it is hsa, the
+kit's setting (see sika_meas.bench: signoff's run folder brings it, write_kit_spiceinit
+outside signoff).
 """
 
 import re
 import subprocess
 
+from .bench import PROBE, check_settings
 from .common import MeasureError
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|no such vector|"
@@ -41,6 +46,16 @@ class NgPipe:
                                          text=True, bufsize=1)
         except OSError as exc:
             raise NgPipeError(f"cannot start {ngspice}: {exc}") from None
+        # unset, ngspice answers with an error line, which run() raises on
+        try:
+            answer = self.run(PROBE)
+        except NgPipeError as exc:
+            answer = str(exc)
+        try:
+            check_settings(answer, NgPipeError)
+        except NgPipeError:
+            self.close()
+            raise
 
     def __enter__(self):
         return self

@@ -4,6 +4,7 @@ import shutil
 
 import pytest
 
+from sika_meas.bench import write_kit_spiceinit
 from sika_meas.ngpipe import NgPipe, NgPipeError
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
@@ -19,6 +20,14 @@ echo x_twice = $&x_
 .endc
 .end
 """
+
+
+@pytest.fixture(autouse=True)
+def kit_session(tmp_path, monkeypatch):
+    """The kit's .spiceinit for every session here, and none in HOME."""
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(write_kit_spiceinit(tmp_path / "init")))
+    (tmp_path / "home").mkdir()
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
 
 
 def test_divider_values_and_alter(tmp_path):
@@ -55,3 +64,12 @@ def test_garbled_deck_fails(tmp_path):
 def test_figure_missing_name():
     with pytest.raises(NgPipeError):
         NgPipe.figure(None, "a = 1\n", "b")
+
+
+@pytest.mark.parametrize("init", ["", "set ngbehavior=ps\n"])
+def test_session_without_kit_settings_fails(tmp_path, monkeypatch, init):
+    (tmp_path / "bare").mkdir()
+    (tmp_path / "bare" / ".spiceinit").write_text(init)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "bare"))
+    with pytest.raises(NgPipeError, match="without the kit's settings"):
+        NgPipe(tmp_path)

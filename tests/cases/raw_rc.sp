@@ -13,6 +13,7 @@ V2 c 0 pwl(0 1 0.5u 1 0.501u 0 2u 0)
 R2 c d 1k
 C2 d 0 100p
 .control
+echo ngbehavior = $ngbehavior
 tran 5n 2u 0 5n
 set filetype=binary
 write rc_tran.binary.rawfile v(a) v(b) v(d)

@@ -1,0 +1,8 @@
+# Design studies outside CI, on the schematic (studies/studies.toml); results go into
+# doc/design-notes.md by hand, with the run named.
+.PHONY: offset-terms
+offset-terms: netlists logic
+	@for c in tt ss_cold ff_hot; do \
+	  signoff sim studies/studies.toml offset_terms --corner $$c --schematic \
+	    --out build/signoff/offset_terms_$$c || exit 1; \
+	done

@@ -92,13 +92,116 @@ between blocks are noted where that happened.
   alter after the transient.
 - **Follower DC sweep fell back to gmin stepping at every point** (125 points, 6 min 47 s at tt).
   Cause: the DC iteration limit itl2 (50) is too low for the loop with the controller's gates.
-  Fix: `.option itl2=500` in the DC benches; the same sweep then takes 35 s with no gmin step.
+  Fix: `.option itl2=500`, which went into trim_step only; the follower deck never had it, and
+  with it the follower still needs gmin stepping (second cut, below).
 - **Trim by DC sweeps of all 31 codes at three temperatures took about 7 CPU-min a seed**, with
   gmin stepping after each temperature change. Fix: one ngspice session a seed
   (sika_meas.ngpipe), one operating point for each code the procedure asks for.
 - **Command benches did not get the kit's standard-cell netlists** (signoff adds them to a
   deck's netlist, not to a command bench's). Fix: the command benches include the kit's own
   sky130_fd_sc_hd SPICE file where $SIGNOFF_NETLIST lacks the cells.
+
+## Second cut: repairs, corners and the drawn input stage
+
+The figures in this section come from `signoff sim` runs on the schematic at the three corners,
+on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted.
+
+- **Class-AB bias starved at ss_cold.** MSN, the PMOS source of the NMOS diode stack, sat in
+  triode (VDS - VDSAT -73 mV) because two nfet_01v8 VGS plus its VDSAT need about 1.79 V, and
+  Iq fell to 50.5 uA. Fix: the whole NMOS loop (DN1, DN2, MFN, MNO and the summing stage's
+  replica MFN2) in nfet_01v8_lvt. MSN now keeps 163 mV at ss_cold and Iq is 62.0 / 85.1 /
+  105.1 uA at ss_cold / tt / ff_hot (oppoint bench). The disabled current at ff_hot did not move
+  (0.993 uA).
+- **The n-pair tail left saturation at IN+ 0.15 V** (-5 mV at tt, -30 mV at ff_hot), so the p-pair
+  got 14.9 uA against 16.7 uA. Cause: MSW carries the whole tail at the n-pair device's size, so
+  its VGS is about 25 mV above the replica's, which VSW did not allow for. Fix: RW, the VSW
+  replica's resistor, from L=54 to L=80 (VSW up about 50 mV). The tail now stays within 6.9% over
+  the three inputs (row input_stage_tail), and the handover stays under 0.65 V at ss_cold.
+- **p-pair gm 34% under the n-pair's.** The drawn block's bench gave 133 to 152 uS at IN 0.15 V
+  against 182 to 250 uS at VDD/2, because the short-L pfet pair runs at a gm/Id of about 17/V at
+  8 uA, not in weak inversion. Fix: the PMOS mirror that feeds it is 1:1.4 (MPM1 W=7 against MPM2
+  W=10), so the p-pair gets about 22 uA and 169 to 213 uS (row input_stage_gm, 160 uS).
+- **A larger top load starved the cascodes at ff_hot** (first attempt at the loop gain). With
+  the loads doubled to 52 squares, the gain rose 4.3 dB at ss_cold but MC1 kept only 4.6 mV of
+  VDS - VDSAT at ff_hot VDD/2 and went into triode (-73 mV) at IN+ 0.15 V, and the gain at ff_hot
+  VDD/2 fell from 56.8 to 46.9 dB. Cause: the lvt MPO needs only 0.3 to 0.4 V of VSG at ff_hot, so
+  GP sits within 0.4 V of VDD and leaves the load and the cascode about 0.3 V between them. The
+  load went back to 26 squares, drawn at W=2.85 (L=74).
+- **A wider MPO traded one end for the other** (second attempt). MPO at W=72 with its diode stack
+  scaled gained 1 to 2 dB at VDD-0.15 V but lost 6.7 dB at ff_hot IN+ 0.15 V, for the same reason
+  as above. Not kept.
+- **Longer cascodes cost phase** (third attempt, kept). MC1/MC2 and their replica at W=160 L=2
+  raise the gain 5 to 6.5 dB everywhere and quarter the cascodes' offset variance, but their
+  capacitance at XP1/XP2 took the phase margin at ff_hot VDD/2 to 55.6 deg. The zero-nulling
+  resistors RZP/RZN from L=50 to L=70 bring it back to 60.4 deg (L=90 overshot at ss_cold, 57.7
+  deg with the UGB pushed to 14 MHz).
+- **A larger summing mirror costs the mirror pole.** MM1/MM2 at W=28 L=5.6 (twice the area, the
+  same W/L) took the phase margin at ff_hot VDD/2 to 54.4 deg, so the mirror stays at W=20 L=4
+  and is now the largest offset term.
+- **Loop gain against the architecture's targets** (80 dB at VDD/2, 55 dB at 0.15 V from a
+  rail), extracted input stage, after the repairs:
+
+  | corner | IN+ 0.15 V | VDD/2 | VDD-0.15 V |
+  |---|---|---|---|
+  | tt | 69.7 dB | 69.3 dB | 51.6 dB |
+  | ss_cold | 75.1 dB | 71.2 dB | 57.6 dB |
+  | ff_hot | 55.2 dB | 62.4 dB | 45.4 dB |
+
+  The first cut gave 63.2 dB at tt VDD/2, 45.0 dB at tt VDD-0.15 V and 38.8 dB at ff_hot
+  VDD-0.15 V. Neither target is met. What remains is set by the lvt cascode's gm ro (about 55 at
+  L=1, about 110 at L=2) and by MPO in triode at VDD-0.15 V under the 10 kohm load; reaching
+  80 dB needs gain-boosted cascodes, which were not tried. The stretch rows dc_loop_gain_mid and
+  dc_loop_gain_ends print it.
+
+- **The start-up bench pushed OUT 0.30 to 0.54 V above VDD during the ramp** and fed the bias
+  before the chip had a supply. Cause: a fixed VDD/2 reference for the load and an ideal 10 uA
+  source. Fix: a power-up fixture (bench_fixture_powerup) with the load's reference at half of
+  VDD and IBIAS fed through a PMOS mirror on the ramping bench supply. OUT now stays at or below
+  VDD at every corner (row startup_over_vdd); the old bench gave 415, 538 and 302 mV at tt,
+  ss_cold and ff_hot.
+- **The follower sweep stopped 5 mV short of 0.15 V and VDD-0.15 V** at 1.71 and 1.89 V. Cause:
+  10 mV steps from VDD/2, and a computed step reaches `dc` as a six-digit string, which misses
+  the end. Fix: whole-number step counters drive a B source, which lands on both ends within
+  2e-16 V.
+- **ngspice ran without the kit's ngbehavior=hsa outside signoff.** Signoff hands its settings to
+  a command bench through SPICE_USERINIT_DIR; a deck run by hand had none. Fix: run_batch and
+  NgPipe ask the session and fail unless it answers hsa; write_kit_spiceinit brings the kit's
+  own spinit.
+- **The first codeshift run had the feedback gate open in every window** (OUT railed, no code
+  took). Cause: swapped gate levels in the pattern generator. Fix: the gate's level is 1 when
+  closed, and a test checks EN, the gate and the IN- driver in every window.
+- **A shifted code missed with the trapezoidal rule.** The tester's 20 to 33 uV between IN- and
+  OUT (open point tester_vdiff) is trapezoidal ringing on IN-, not a DC current: V(IN-) - V(OUT)
+  changes sign at each 20 ns step and its mean is under 2 nV (scratch replica of a tester pass
+  at tt). In the same replica a shifted +1 did not take with trap and took with gear, and the
+  codeshift bench's -10 entry at ff_hot missed. Fix: `.option method=gear` in the tester and
+  codeshift decks.
+- **The follower's DC sweep falls back to gmin stepping** at about 9 of every 20 points, on the
+  current circuit and on the first cut alike (commit ee9d0ee, same deck: 8 of 20), and with
+  itl2=500, itl1/itl6=500, sparse, or tighter tolerances. Each corner costs a few minutes of CPU
+  for it. Cause not found.
+
+## Offset contributions (design review DR-10)
+
+From the sensitivity study (`make offset-terms`: benches/offset_terms.sp on the schematic, code 0,
+IN+ at VDD/2): each device's VT is moved by 1 mV in turn (each load resistor by 0.1%), the
+change of Vos is read, and the pair's term is that sensitivity times the kit's sigma for the
+device's area (coefficient / sqrt(W L)). The sigmas add as squares.
+
+| group | devices | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| n-pair | MN1, MN2 | 432 uV | 429 uV | 433 uV |
+| summing mirror | MM1, MM2 | 609 uV | 571 uV | 673 uV |
+| PMOS cascodes | MC1, MC2 | 362 uV | 295 uV | 450 uV |
+| top loads | RL1, RL2 | 185 uV | 162 uV | 209 uV |
+| floating sources | MFP2/MFP, MFN2/MFN | 39 uV | 25 uV | 142 uV |
+| mirror cascodes | MMC1, MMC2 | 13 uV | 12 uV | 16 uV |
+| estimated sigma | | 851 uV | 790 uV | 952 uV |
+| systematic offset (no mismatch) | | -277 uV | -189 uV | -879 uV |
+
+The first cut's run gave 1.12 mV, with the cascodes (0.79 mV) the largest term; they are now the
+third. The mirror term has not shrunk (see above). The systematic offset at ff_hot comes mostly
+from the floating-source balance; the trim removes it together with the random part.
 
 ## Open budget points
 

@@ -34,7 +34,9 @@ form); the tests derive the truncated, garbled and NaN cases from them.
 | `pattern.decode_pwl(pwl_inp, pwl_inn, vdd, t_setup, t_hold)` | the bits the controller would read | IN- at each rising vdd/2 crossing of IN+, checked to stay within 10% of vdd of one rail from t_setup (20 ns) before to t_hold (20 ns) after; raises `PatternError` for data on the wrong edge | tests; tester (checking what it sends) |
 | `events.count_crossings(t, v, level, t_from)` | crossings of a level | pairs of consecutive samples on opposite sides of the level after t_from (a sample on the level keeps the side before it). Raises `EventError` for unequal arrays, NaN, t_from outside the record | lockout (code_changes: crossings of VDD/2 by the code bits, normalised) |
 | `events.final_difference(a, b, names)` | largest end-state difference | max over the named vectors of \|a[-1] - b[-1]\|, with the name; raises for a missing, empty, complex or NaN vector or an empty list | float (max_dev_mv between the all-low and all-high starts) |
-| `ngpipe.NgPipe(workdir)` | an ngspice session driven command by command (`ngspice -p`) | `run(*commands)` returns the output up to a marker and raises `NgPipeError` on an error line, a warning of an ignored netlist line, a missing vector or file, or a process that ends; `value(expr)` reads `print EXPR`; output limited by a line count | trim (one session a seed: the codes the procedure asks for as operating points) |
+| `ngpipe.NgPipe(workdir)` | an ngspice session driven command by command (`ngspice -p`) | each new session must answer hsa for ngbehavior, else `NgPipeError`; `run(*commands)` returns the output up to a marker and raises `NgPipeError` on an error line, a warning of an ignored netlist line, a missing vector or file, or a process that ends; `value(expr)` reads `print EXPR`; output limited by a line count | trim (one session a seed: the codes the procedure asks for as operating points) |
+| `bench.run_batch(deck, workdir, log)`, `bench.check_settings(text)` | an ngspice batch run with the kit's settings | puts an `echo ngbehavior = $ngbehavior` first in the deck's .control section and fails with `BenchError` unless the session answers hsa, on a non-zero exit, or on an error line in the output | float, trim, tester |
+| `bench.write_kit_spiceinit(folder)` | the kit's settings outside signoff | writes the kit's own spinit plus one thread as .spiceinit in a folder | tests/cases/make_raw_cases.sh |
 | `trim.NOMINAL_STEP` | the datasheet's typical step, 278 uV | mean step of the trim_step bench at tt (schematic) | trim, tester (s_nom) |
 | `tester.TesterProcedure(s_nom)`, `tester.run_procedure(measure_fn, s_nom)` | the tester procedure's decisions | architecture, section "Tester procedure": see below | tester |
 
