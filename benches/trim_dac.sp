@@ -1,8 +1,8 @@
 trim_dac block bench: code sweep, EN-low currents, IDAC line settling
-* The DAC alone, as the chip uses it: IDAC fed 1 uA (bias's IDAC copy) from an ideal
-* source into the pin; OUTL and OUTR held by voltage sources at vout = VDD - 0.6 V
-* (the PMOS cascodes' source voltage XP1/XP2, 1.2 V at 1.8 V); pins driven by ideal
-* sources at VSS or VDD.
+* The DAC with its decoder (trim_dec, schematic), as the chip uses them: IDAC fed 1 uA
+* (bias's IDAC copy) from an ideal source into the pin; OUTL and OUTR held by voltage sources
+* at vout = VDD - 0.3 V (the PMOS cascodes' source voltage XP1/XP2, 1.5 V at 1.8 V); code
+* pins driven by ideal sources at VSS or VDD.
 *
 * Runs (all in the .control block):
 *   1. op at each of the 31 codes -15..-1, +0, +1..+15 (EN_I = VDD, ENB = 0), the
@@ -43,10 +43,29 @@ trim_dac block bench: code sweep, EN-low currents, IDAC line settling
 *                 kicked at the EN edge or pumped by the units' channel charge while nothing holds it)
 * Currents are positive when the DAC sinks them from the pin.
 
-.param vdd=1.8
-.param vout={vdd-0.6}
+.subckt trim_dec VDD VSS T_S T_M3 T_M2 T_M1 T_M0 EN_I GLB0 GLB1 GLB2 GLB3 GRB0 GRB1 GRB2 GRB3
++ GVB0 GVB1 GVB2 GVB3
+.include $ROOT/build/xschem/trim_dec.spice
+.ends trim_dec
 
-xd vdd 0 idac ts tm3 tm2 tm1 tm0 outl outr eni enb trim_dac
+.param vdd=1.8
+.param vout={vdd-0.3}
+
+xdec vdd 0 ts tm3 tm2 tm1 tm0 eni glb0 glb1 glb2 glb3 grb0 grb1 grb2 grb3 gvb0 gvb1 gvb2 gvb3 trim_dec
+xd vdd 0 idac glb0 glb1 glb2 glb3 grb0 grb1 grb2 grb3 gvb0 gvb1 gvb2 gvb3 outl outr eni enb trim_dac
+* the top's wire load on each switch gate
+cglb0 glb0 0 5f
+cglb1 glb1 0 5f
+cglb2 glb2 0 5f
+cglb3 glb3 0 5f
+cgrb0 grb0 0 5f
+cgrb1 grb1 0 5f
+cgrb2 grb2 0 5f
+cgrb3 grb3 0 5f
+cgvb0 gvb0 0 5f
+cgvb1 gvb1 0 5f
+cgvb2 gvb2 0 5f
+cgvb3 gvb3 0 5f
 
 vdd vdd 0 {vdd}
 iidac 0 idac 1u
@@ -158,8 +177,8 @@ while j < 3
   setplot const
 end
 let ien_off_na = vecmax(ioff) * 1e9
-* the same with OUTL and OUTR left at vout (bench only: the off switches then see 0.6 V)
-let vo = vh - 0.6
+* the same with OUTL and OUTR left at vout (bench only: the off switches then see 0.3 V)
+let vo = vh - 0.3
 alter vol dc = $&vo
 alter vor dc = $&vo
 op

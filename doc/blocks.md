@@ -11,7 +11,7 @@ drawn DAC holds only the matched array and its steering switches.
 |---|---|---|
 | bias | VDD VSS IBIAS EN EN_I ENB PB NB PCAS NCAS VSW IDAC RDY | no |
 | input_stage | VDD VSS INP INN XP1 XP2 XN1 XN2 NB PB VSW EN_I ENB | yes, layout/input_stage.tcl |
-| trim_dac | VDD VSS IDAC GLB0 GLB1 GLB2 GLB3 GRB0 GRB1 GRB2 GRB3 GVB0 GVB1 GVB2 GVB3 OUTL OUTR EN_I ENB | TRIM_DAC_DRAWN |
+| trim_dac | VDD VSS IDAC GLB0 GLB1 GLB2 GLB3 GRB0 GRB1 GRB2 GRB3 GVB0 GVB1 GVB2 GVB3 OUTL OUTR EN_I ENB | yes, layout/trim_dac.tcl |
 | trim_dec | VDD VSS T_S T_M3 T_M2 T_M1 T_M0 EN_I GLB0 GLB1 GLB2 GLB3 GRB0 GRB1 GRB2 GRB3 GVB0 GVB1 GVB2 GVB3 | no |
 | summing_stage | VDD VSS XP1 XP2 XN1 XN2 GP GN PCAS NCAS VFP VFN EN_I ENB | no |
 | output_stage | VDD VSS GP GN OUT CCP CCN VFP VFN PB NB EN_I ENB | no |
@@ -41,4 +41,14 @@ all four terminals on their ring's net.
 
 ![input stage](input_stage_layout.png)
 
-TRIM_DAC_LAYOUT
+**trim_dac** (5,200 um2). The 16 reference diodes and 15 units sit in an 11 x 3 core inside a
+ring of dummies (13 x 5 in all). Every bit's units are placed point-symmetric about the centre,
+where bit 0's one unit sits, with bit 1 on either side of it and the references spread over
+all columns. Every column gap is 1 um with a substrate tap in it, so the columns stay symmetric
+about the centre. IDAC is the array's gate line. Metal-2 buses run only in the columns that use
+them and join metal-3 collectors to the switches and pull-ups above the array. The dummies have
+gate and drain on VSS. The extracted IDAC line carries 133 fF of wiring against the 5 fF
+estimated before, which slows the wake-up at codes of +15 and -15 at tt by about 0.14 us (see
+the design notes).
+
+![trim DAC](trim_dac_layout.png)

@@ -181,6 +181,38 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
   itl2=500, itl1/itl6=500, sparse, or tighter tolerances. Each corner costs a few minutes of CPU
   for it. Cause not found.
 
+## Drawn blocks
+
+- **Magic's metal-3 minimum-area rule (met3.6) failed** on input-stage verticals that carry a
+  single via (NB, ENB). Fix: each vertical runs 1 um past its lowest via, where its port label
+  sits.
+- **The input stage's loads are two series segments of L=37 each.** Each segment adds a contact
+  head (about 115 ohm in the kit's model), so the extracted load is about 1.7% above the
+  schematic's single L=74 resistor. LVS passes, since resistor bodies are not compared.
+- **With the input stage drawn, a schematic-only planted fault was simulated away.** The EN-low
+  pull-down fault now edits the schematic and the layout script alike, so LVS still matches.
+- **Vias drawn at cut size failed Magic's rules** (748 via1 and 76 via2 too narrow in the DAC).
+  Magic's via1 and via2 include their 0.055 um enclosure, so they are 0.26 and 0.28 um wide. Fix:
+  vias drawn at those sizes.
+- **licon and mcon slivers at the DAC ring's corners,** where the side strips' contacts ran into
+  the top and bottom strips'. Fix: the side contacts stop 0.6 um short.
+- **The DAC's core columns were not symmetric about the centre column.** Gaps of 0.3 um between
+  drains and 1 um at the tapped sources put the outer columns 0.7 um off and moved group
+  centroids by up to 0.35 um. Fix: every gap 1 um with a tap.
+- **D0..D3 carried 36 to 39 fF of wiring,** mostly coupling between buses at minimum spacing.
+  Fix: buses 1 um apart and only in the columns that use them (D0 now 6.7 fF). The wake-up at
+  codes of +15 and -15 at tt gained only 0.02 us from it. The rest of the slowdown against the
+  schematic (0.478 against 0.338 us at VDD/2) is the IDAC line's 133 fF, which is 26 mV low
+  when the start-up boost ends and closes the gap with a tail of about 0.25 us. It stays inside
+  the 1.0 us budget at tt and does not appear at ss_cold. Open: a longer boost in bias or less
+  wiring on IDAC.
+- **The untrimmed sigma on the extracted DAC read 547 uV against 778 uV on the schematic** (tt,
+  40 seeds), with no devices merged. Cause: the extracted netlist's dummies and its other device
+  order shift ngspice's random draws for every block instanced after the DAC, so the two runs
+  were different samples. Fix: the drawn blocks come last in the top. With the DAC after the
+  output stage the two runs gave 803.443 and 803.445 uV, seed for seed (scratch copy with only
+  the DAC drawn).
+
 ## Offset contributions (design review DR-10)
 
 From the sensitivity study (`make offset-terms`: benches/offset_terms.sp on the schematic, code 0,
