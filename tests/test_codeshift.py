@@ -13,23 +13,9 @@ sys.path.insert(0, str(ROOT))
 import codeshift as bench  # noqa: E402
 from sika_meas.pattern import decode_pwl, parse_pwl, shift_bits  # noqa: E402
 from sika_meas.trim import code_to_pins  # noqa: E402
+from rawcase import write_ascii_raw  # noqa: E402
 
 VDD = 1.8
-
-
-def write_ascii_raw(path, cols):
-    """An ngspice ascii raw file of a transient with the given columns (name -> array)."""
-    n = len(cols["time"])
-    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(cols)}", f"No. Points: {n}", "Variables:"]
-    for i, name in enumerate(cols):
-        lines.append(f"\t{i}\t{name}\t{'time' if name == 'time' else 'voltage'}")
-    lines.append("Values:")
-    for k in range(n):
-        vals = [cols[name][k] for name in cols]
-        lines.append(f" {k}\t{vals[0]:.15e}")
-        lines += [f"\t{v:.15e}" for v in vals[1:]]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def record(vos0, step, held=None):

@@ -14,24 +14,10 @@ sys.path.insert(0, str(ROOT))
 import tester as bench  # noqa: E402
 from sika_meas.pattern import decode_pwl, parse_pwl, shift_bits  # noqa: E402
 from sika_meas.raw import RawError, read_raw  # noqa: E402
+from rawcase import write_ascii_raw  # noqa: E402
 
 VDD = 1.8
 NAMES = ["time", "v(o)", "v(xb.inp)", "v(n)"] + [f"v(xb.xdut.{n})" for n in bench.CODE_NETS]
-
-
-def write_ascii_raw(path, cols):
-    """An ngspice ascii raw file of a transient with the given columns (name -> array)."""
-    n = len(cols["time"])
-    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(cols)}", f"No. Points: {n}", "Variables:"]
-    for i, name in enumerate(cols):
-        lines.append(f"\t{i}\t{name}\t{'time' if name == 'time' else 'voltage'}")
-    lines.append("Values:")
-    for k in range(n):
-        vals = [cols[name][k] for name in cols]
-        lines.append(f" {k}\t{vals[0]:.15e}")
-        lines += [f"\t{v:.15e}" for v in vals[1:]]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def pass_columns(code, vos0, vos_code, vdiff, held_bits=(0, 0, 0, 0, 0)):

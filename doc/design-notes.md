@@ -1,8 +1,8 @@
 # sika-rail design notes
 
-Each entry: what failed, its cause, its fix. Figures name the run that made them; all are
-schematic simulations (ngspice 45, sky130A models) unless marked otherwise. Budgets moved
-between blocks are noted where that happened.
+Each entry says what failed, why, and how it was fixed. Figures name the run that made them and
+are schematic simulations (ngspice 45, sky130A models) unless marked otherwise. Where a budget
+moved between blocks, the entry says so.
 
 ## Run times (design review DR-11)
 

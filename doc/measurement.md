@@ -1,20 +1,18 @@
 # Measurement code (sika_meas)
 
-The Python package `sika_meas` (Python 3, numpy) turns simulator output into the
-figures of the benches. Every function raises on an input it cannot use (a
-missing, empty, truncated or garbled file, NaN, a window outside the record, a
-signal that has not settled); none returns a zero or a default in place of a
-measurement. The command line `python3 -m sika_meas.cli` exits with status 1 on
-such an input and 2 on bad arguments; its `settle`, `vos` and `mean` take `--scale` for the
-printed unit, `settle --expect V --tolerance T` fails unless the final value lies within T of
-V (the startup bench: a dead buffer settled at VDD/2 is not a start), and `crossings` sums
-the crossings of several nodes (the lockout bench). Tests: `python3 -m pytest -q tests`
-(tests/test_raw.py, test_settle.py, test_offset.py, test_trim.py,
-test_pattern.py, test_tester.py, test_cli.py, test_events.py, test_ngpipe.py,
-test_tester_bench.py). The raw-file cases in
-tests/cases/ are written by tests/cases/make_raw_cases.sh from raw_rc.sp (two
-RC steps with tau = 100 ns and an AC sweep, whose answers are known in closed
-form); the tests derive the truncated, garbled and NaN cases from them.
+The Python package `sika_meas` (Python 3, numpy) turns simulator output into the benches'
+figures. Every function raises on an input it cannot use, such as a missing, truncated or
+garbled file, NaN, a window outside the record or a signal that has not settled, so a
+measurement never quietly becomes a zero or a default. The command line
+`python3 -m sika_meas.cli` exits with 1 on such an input and with 2 on bad arguments. Its
+`settle`, `vos` and `mean` commands take `--scale` for the printed unit, `settle --expect V
+--tolerance T` fails unless the final value lies within T of V (a dead buffer that settles at
+VDD/2 is not a start), and `crossings` sums the crossings of several nodes.
+
+The tests run with `python3 -m pytest -q`. The raw-file cases in tests/cases/ are written by
+tests/cases/make_raw_cases.sh from raw_rc.sp, two RC steps with tau = 100 ns and an AC sweep
+whose answers are known in closed form, and the tests derive the truncated, garbled and NaN
+cases from them.
 
 | function | measures | definition | used by |
 |---|---|---|---|
