@@ -1,33 +1,5 @@
 #!/usr/bin/env python3
-"""tester: the production tester's trim procedure on the whole buffer (command bench).
-
-The whole buffer in the bench fixture (benches/fixture.sp: 10 uA bias, 1 kohm drivers, IN- driver
-through a switch, fb_gate, 10 kohm to VDD/2 and 20 pF), lock low, trim pins at 0. The procedure's
-decisions are sika_meas.tester.run_procedure (architecture, section "Tester procedure"); each pass
-it asks for is one ngspice transient from EN low:
-
-  EN low from the operating point to T_EN, then high; gate closed, IN+ at VDD/2; wait 5 us;
-  Vos(0) = window mean of V(OUT) - V(INP) over 1 us.
-  A shift pass (code != 0) then opens the gate, drives IN- (INN_DRV high), clocks ENTER, the
-  code and EXIT on IN+/IN- at 10 MHz (sika_meas.pattern.tester_pwl: data changes on falling IN+
-  edges, 2 ns edges), brings IN+ back to VDD/2, releases IN-, closes the gate, waits 5 us and
-  measures Vos(code) the same way.
-  A measure0 pass (code 0) stops after Vos(0).
-  vdiff = the largest |V(IN-) - V(OUT)| in the pass's measurement windows.
-
-Every pass's deck has the same elements in the same order (only PWL points and the stop time
-differ), so with mismatch on (MC_MM_SWITCH in $SIGNOFF_HEADER, seed from signoff) every pass of a
-sample draws the same part; run_procedure raises ReproducibilityError if two Vos(0) readings of
-the part differ by more than 50 uV.
-
-Figures: trimmed_uv = 1e6 |Vos(final code)| (for a rejected part, 1e6 |last Vos measured| and
-rejected = 1, so the row fails), vos_untrimmed_uv (Vos(0) of the first pass, signed), final_code
-(the last code tried when rejected), part_step_uv, passes, retries, rejected, cpu_min (the
-ngspice CPU time of the whole procedure, DR-11).
-
-Run by signoff from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_VDD set; exits non-zero when a simulation or a measurement fails.
-"""
+"""tester: the production tester's trim procedure on the whole buffer (command bench)."""
 
 import os
 import re
@@ -131,6 +103,9 @@ def pass_sources(code, vdd):
     return inp, en, _pwl(fbon), _pwl(fbonb), inn, _pwl(drv)
 
 
+# Every pass's deck has the same elements in the same order (only PWL points and the stop time
+# differ), so with mismatch on every pass of a sample draws the same part; run_procedure raises
+# ReproducibilityError if two Vos(0) readings of the part differ by more than 50 uV.
 def deck_text(code, vdd, header, netlist, kit, raw):
     """The ngspice deck of one pass. Same elements, same order, for every code."""
     tm = pass_timing(code)

@@ -46,7 +46,10 @@ shift and Vos(code)), `accept` or `reject`; `record(vos0, vos_code, vdiff)`
 takes the pass's readings, vdiff being the largest |V(IN-) - V(OUT)| in its
 measurement windows. `run_procedure(measure_fn, s_nom)` drives it with
 `measure_fn(code) -> (vos0, vos_code, vdiff)` and returns the final code,
-|Vos(final code)|, the part's step, the retries and every pass.
+|Vos(final code)|, the part's step, the retries and every pass. The tester bench prints
+them as trimmed_uv (for a rejected part the last |Vos| measured, with rejected = 1, so the
+row fails), vos_untrimmed_uv, final_code, part_step_uv, passes, retries, rejected and
+cpu_min, the ngspice CPU time of the whole procedure.
 
 1. Vos(0); reject if |Vos(0)| > 15.5 s_nom. The nominal step (the datasheet's
    typical step at 27 C) is used because the part's own step is not known yet.
