@@ -75,6 +75,8 @@ def analog_nodes(cells, top_text, fixture_text):
 
 # A node held only by off devices or leakage keeps a memory of its start, so two uic starts
 # (all nodes low, all high) end apart; a driven node forgets it.
+# chgtol is raised from 1e-14 C because the all-high start of the extracted core at ff_hot
+# stopped at 50 ps with the time step too small; charge is still conserved step to step.
 def deck(env, vdd, nodes, high, raw, kit):
     ic = "".join(f".ic v({n})={vdd}\n" for n in nodes) if high else ""
     return f"""float {'all nodes high' if high else 'all nodes low'}
@@ -88,7 +90,8 @@ vbs   VB 0 {vdd}
 vin   INP_S 0 {vdd / 2}
 xb {XB_NODES} bench_fixture
 vo OA O 0
-{ic}.control
+{ic}.option chgtol=1e-12
+.control
 set num_threads=1
 tran 5n 6u uic
 write {raw} {' '.join(f'v({n})' for n in nodes)}

@@ -156,10 +156,10 @@ doc/design-notes.md and the README name.
      - The follower sweep ended 5 mV short of 0.15 V and VDD-0.15 V at 1.71 and 1.89 V; the
        start-up bench fed the bias and the load's reference before the chip had a supply.
      - high
-     - The follower sweeps whole-number step counters into a B source, so both ends are met
-       exactly at any supply. The startup bench feeds IBIAS through a PMOS mirror on the
+     - The follower's input ramps to exactly 0.15 V and VDD-0.15 V at any supply (a slow
+       triangle, each level passed in both directions). The startup bench feeds IBIAS through a PMOS mirror on the
        ramping bench supply and ramps the load's VDD/2 reference with VDD.
-     - Row follower_error (the bench prints its first and last input); rows startup,
+     - Row follower_error (the bench fails unless the ramp reaches both ends); rows startup,
        startup_final and startup_over_vdd (OUT at most 0.1 V above VDD during the ramp), every
        corner.
    * - FC-8

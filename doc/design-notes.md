@@ -161,8 +161,8 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
   ss_cold and ff_hot.
 - **The follower sweep stopped 5 mV short of 0.15 V and VDD-0.15 V** at 1.71 and 1.89 V. Cause:
   10 mV steps from VDD/2, and a computed step reaches `dc` as a six-digit string, which misses
-  the end. Fix: whole-number step counters drive a B source, which lands on both ends within
-  2e-16 V.
+  the end. First fix: whole-number step counters driving a B source. That made the sweep far
+  slower (below), so the input now ramps to both ends as a PWL source, which meets them exactly.
 - **ngspice ran without the kit's ngbehavior=hsa outside signoff.** Signoff hands its settings to
   a command bench through SPICE_USERINIT_DIR; a deck run by hand had none. Fix: run_batch and
   NgPipe ask the session and fail unless it answers hsa; write_kit_spiceinit brings the kit's
@@ -176,10 +176,21 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
   at tt). In the same replica a shifted +1 did not take with trap and took with gear, and the
   codeshift bench's -10 entry at ff_hot missed. Fix: `.option method=gear` in the tester and
   codeshift decks.
-- **The follower's DC sweep falls back to gmin stepping** at about 9 of every 20 points, on the
-  current circuit and on the first cut alike (commit ee9d0ee, same deck: 8 of 20), and with
-  itl2=500, itl1/itl6=500, sparse, or tighter tolerances. Each corner costs a few minutes of CPU
-  for it. Cause not found.
+- **The follower's DC sweep took over 30 minutes a corner** in the CI run of d46b459 on the
+  extracted core (about 125 fallbacks to gmin stepping in 150 points, each a full operating
+  point). Newton from the previous point fails in the pairs' handover (0.7 to 0.9 V at tt) with
+  any step from 1 to 100 mV, and with itl2 up to 5000, gmin 1e-9, rshunt, looser tolerances,
+  KLU or other pivot limits; driving IN+ through a B or E source adds failures over the whole
+  range. Cause not found. Fix: the input ramps at about 1 mV/us from VDD/2 to 0.15 V, up to
+  VDD-0.15 V and back (gear, 1 us steps), and the error is read over the whole ramp, each level
+  passed in both directions. The three corners now take 1 min together. Against the last DC
+  sweep (same circuit, same corners) the ramp reads 25, 19 and 34 uV higher at tt, ss_cold and
+  ff_hot (0.706, 0.465 and 1.731 mV), which is the ramp lag.
+- **With the trapezoidal rule the ramp's error wandered by +-0.5 mV** between 1 us steps
+  (ringing, the same as the tester's IN- reading). Fix: method=gear in the follower deck.
+- **The float bench's all-high start stopped at 50 ps at ff_hot** (time step too small) once the
+  core was extracted. Raising chgtol from 1e-14 to 1e-12 C lets it run; the largest difference
+  between the two starts is 0.28 mV at ff_hot (limit 10 mV).
 
 ## Drawn blocks
 
