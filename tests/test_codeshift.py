@@ -18,21 +18,20 @@ from rawcase import write_ascii_raw  # noqa: E402
 VDD = 1.8
 
 
-def record(vos0, step, held=None):
-    """A made-up record: OUT = IN+ + Vos(0), and + code * step from each gate closing on; the
-    code nets at 0 until each entry's end, then at held[k] (default: the code)."""
-    segs = bench.segments()
-    held = held or [s.code for s in segs]
-    t = np.linspace(0.0, bench.stop_time(), 20001)
+def record(vos0, step, held=None, shift=1):
+    """A made-up record of one run: OUT = IN+ + Vos(0), and + code * step from the gate closing
+    on; the code nets at 0 until the entry's end, then at held (default: the code)."""
+    code = bench.CODES[shift - 1]
+    s = bench.segments((code,))[0]
+    held = code if held is None else held
+    t = np.linspace(0.0, bench.stop_time((code,)), 20001)
     vi = np.full_like(t, VDD / 2)
-    vo = vi + vos0
+    on = (t >= s.t_close) & (t < s.win1[1] + 1e-9)
+    vo = np.where(on, vi + vos0 + code * step, vi + vos0)
     nets = np.zeros((5, len(t)))
-    for s, h in zip(segs, held):
-        on = (t >= s.t_close) & (t < s.win1[1] + 1e-9)
-        vo = np.where(on, vi + vos0 + s.code * step, vo)
-        for k, b in enumerate(code_to_pins(h)):
-            nets[k] = np.where((t >= s.t_end) & (t < s.win1[1] + 1e-9), b, nets[k])
-    cols = {"time": t, "v(o)": vo, "v(xb.inp)": vi}
+    for k, b in enumerate(code_to_pins(held)):
+        nets[k] = np.where((t >= s.t_end) & (t < s.win1[1] + 1e-9), b, nets[k])
+    cols = {"time": t, "v(o)": vo, "v(xb.inp)": vi, "v(shift)": np.full_like(t, float(shift))}
     cols.update({n: nets[k] for k, n in enumerate(bench.CODE_NETS)})
     return cols
 
@@ -76,33 +75,41 @@ def test_generated_file_and_deck_agree():
     assert (ROOT / "benches/codeshift_pwl.sp").read_text() == bench.pwl_file()
     deck = (ROOT / "benches/codeshift.sp").read_text()
     stop = re.search(r"^tran \S+ (\S+)u ", deck, re.M)
-    assert stop and float(stop.group(1)) * 1e-6 == pytest.approx(bench.stop_time(), abs=1e-12)
+    longest = max(bench.stop_time((c,)) for c in bench.CODES)
+    assert stop and float(stop.group(1)) * 1e-6 == pytest.approx(longest, abs=1e-12)
+    # every shift number picks its own sources in each B source of the deck
+    for k in range(1, len(bench.CODES) + 1):
+        for net in ("UEN", "UCLK", "UDAT", "UFBON", "UDRV"):
+            assert f"v({net}{k})" in deck
 
 
-def test_known_steps_and_no_errors(tmp_path, capsys):
-    rc, out = run_main(tmp_path, record(-150e-6, 300e-6), capsys)
+@pytest.mark.parametrize("shift", [1, 2, 3])
+def test_known_steps_and_no_errors(tmp_path, capsys, shift):
+    rc, out = run_main(tmp_path, record(-150e-6, 300e-6, shift=shift), capsys)
     assert rc == 0, out.err
     steps = [float(x) for x in re.findall(r"^step_uv = (\S+)$", out.out, re.M)]
     # a factor of 2 or a sign slip in Vos(0), the code or the step would show here
-    assert steps == pytest.approx([300.0, 300.0, 300.0], abs=0.05)
+    assert steps == pytest.approx([300.0], abs=0.05)
     assert "code_errors = 0" in out.out
+    assert f"code {bench.CODES[shift - 1]:+d}:" in out.out
 
 
-def test_unequal_steps_are_each_printed():
-    rows = bench.measure(_plot(record(50e-6, 250e-6)))
-    assert [r[5] for r in rows] == pytest.approx([250e-6] * 3, abs=1e-9)
-    assert [r[3] for r in rows] == pytest.approx([50e-6] * 3, abs=1e-9)
+def test_unequal_vos_and_step_are_kept_apart():
+    rows = bench.measure(_plot(record(50e-6, 250e-6, shift=3)), (-10,))
+    assert rows[0][5] == pytest.approx(250e-6, abs=1e-9)
+    assert rows[0][3] == pytest.approx(50e-6, abs=1e-9)
+    assert rows[0][4] == pytest.approx(50e-6 - 10 * 250e-6, abs=1e-9)
 
 
-@pytest.mark.parametrize("held", [[15, -15, 10], [14, -15, -10], [15, 0, -10]])
-def test_wrong_code_counts(tmp_path, capsys, held):
-    rc, out = run_main(tmp_path, record(0.0, 300e-6, held), capsys)
+@pytest.mark.parametrize("shift, held", [(1, 14), (2, 15), (3, 10), (2, 0)])
+def test_wrong_code_counts(tmp_path, capsys, shift, held):
+    rc, out = run_main(tmp_path, record(0.0, 300e-6, held, shift), capsys)
     assert rc == 0 and "code_errors = 1" in out.out
 
 
 def test_code_left_from_before_counts(tmp_path, capsys):
-    cols = record(0.0, 300e-6)
-    seg = bench.segments()[1]
+    cols = record(0.0, 300e-6, shift=2)
+    seg = bench.segments((-15,))[0]
     cols["c0n"] = np.where((cols["time"] > seg.en_high) & (cols["time"] < seg.t_end), 1.0,
                            cols["c0n"])
     rc, out = run_main(tmp_path, cols, capsys)
@@ -125,6 +132,17 @@ def test_mid_rail_net_missing_vector_and_short_record_fail(tmp_path, capsys):
     cols = {k: v[: len(v) // 2] for k, v in record(0.0, 300e-6).items()}
     rc, out = run_main(tmp_path, cols, capsys)
     assert rc == 1 and "before the last window" in out.err
+
+
+@pytest.mark.parametrize("value", [None, 0.0, 4.0, 1.5])
+def test_missing_or_unknown_shift_fails(tmp_path, capsys, value):
+    cols = record(0.0, 300e-6)
+    if value is None:
+        del cols["v(shift)"]
+    else:
+        cols["v(shift)"] = np.full_like(cols["time"], value)
+    rc, out = run_main(tmp_path, cols, capsys)
+    assert rc == 1 and "shift" in out.err
 
 
 def test_garbled_raw_and_bad_arguments_fail(tmp_path, capsys):

@@ -191,6 +191,17 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
 - **The float bench's all-high start stopped at 50 ps at ff_hot** (time step too small) once the
   core was extracted. Raising chgtol from 1e-14 to 1e-12 C lets it run; the largest difference
   between the two starts is 0.28 mV at ff_hot (limit 10 mV).
+- **CI took 35.4 min** (run of b40b7cc): the code-shift bench (three entries in one 28 us
+  transient, about 14 min a corner under load) was queued last, and the ten-seed trim rows at
+  ss_cold and ff_hot cost about 30 CPU-minutes. Fix: each code is now its own run (shift 1 to 3),
+  its rows come first among the project's rows, and the corner trim runs by `make trim-corners`
+  (studies/trim_corners.toml). Each entry now starts from EN low at t = 0, so this bench no
+  longer shows EN low clearing a held code; the tester bench still does, since every pass
+  starts from EN low and reads Vos(0) again.
+- **make trim-corners** (the tree of the commit that moved it out of CI, extracted core, 6 min
+  16 s on 8 cores): every
+  seed within 250 uV, worst 131.0 uV at ss_cold and 134.5 uV at ff_hot (seed 2); untrimmed
+  sigma of the ten seeds 955 uV at ss_cold and 1032 uV at ff_hot; drift up to 5.27 uV/C.
 
 ## Drawn blocks
 
