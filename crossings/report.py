@@ -150,8 +150,9 @@ def report(config, runs):
         "each block's shortest bench (the whole-buffer benches stand for bias, summing and output "
         "stage). Limits and statuses are signoff's own, and every row is listed, met or not.",
         "",
-        f"Run of commit {run['commit']}, {run['date']}, on the schematic "
-        f"(`make crossings`, `signoff sim crossings/crossings.toml`). {bad} of "
+        f"Run of commit {run['commit']}, {run['date']}, on the extracted core (the drawn input "
+        f"stage and trim DAC extracted, the other cells as schematics; fb_gate and schmitt on "
+        f"their schematics) (`make crossings`, `signoff sim crossings/crossings.toml`). {bad} of "
         f"{len(crossings) * len(names)} entries are not met or have no result.",
         "",
         "| Crossing | Process, supply, temperature, passives |",

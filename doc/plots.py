@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the README's plots from the last `signoff run signoff/sika_rail.toml` (schematic).
+"""Draws the README's plots from the last `signoff run signoff/sika_rail.toml`.
 
     python3 doc/plots.py        (make plots)
 
@@ -29,7 +29,7 @@ def wakeup():
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=False)
     for ax, (tag, title) in zip(axes, [("tt_vin_vdd_2", "IN+ = VDD/2"), ("tt_vin_0.2", "IN+ = 0.2 V")]):
         p = read_raw(SPEC / "wakeup" / tag / "wakeup.raw")
-        t = (p[p.scale] - 2e-6) * 1e6
+        t = (p[p.scale] - 0.5e-6) * 1e6
         for n, code in ((1, -15), (2, 0), (3, 15)):
             ax.plot(t, p[f"v(o{n})"], label=f"code {code:+d}")
         ax.set_xlim(-0.2, 2.0)
@@ -38,7 +38,7 @@ def wakeup():
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("OUT (V)")
     axes[0].legend(fontsize=7)
-    fig.suptitle("sika-rail wake-up, tt, schematic (wakeup bench)", fontsize=9)
+    fig.suptitle("sika-rail wake-up, tt, extracted core (wakeup bench)", fontsize=9)
     fig.tight_layout()
     fig.savefig(ROOT / "doc/wakeup.png", dpi=80)
 

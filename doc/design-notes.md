@@ -198,6 +198,15 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
   (studies/trim_corners.toml). Each entry now starts from EN low at t = 0, so this bench no
   longer shows EN low clearing a held code; the tester bench still does, since every pass
   starts from EN low and reads Vos(0) again.
+- **CI still ran over 30 minutes after the code-shift split** (the run of e7d8b99 was cut off at
+  22 min with the code-shift runs just started, each run 25 to 60% slower than in the run
+  before). The wake-up runs held 2 us of EN low and 10 us after EN, and the lockout run waited
+  5 us after EN before the tester's keys, though OUT settles within 0.64 us at every corner.
+  Fix: EN rises at 0.5 us and the wake-up run ends at 5.5 us; the lockout gate opens at 3 us
+  (EN plus the 2 us wake-up limit) and the run ends at 9 us. At tt, IN+ 0.2 V, the three wake-up
+  times are the same to nine digits as the 12 us run's, and OUT's mean 4 to 5 us after EN equals
+  that of 9 to 10 us after EN to 0.1 uV (scratch copy of the run folder); run side by side, the
+  short run took 94 s and the 12 us run 167 s. Lockout at tt and ff_hot: no code change, 109 and 116 s.
 - **make trim-corners** (the tree of the commit that moved it out of CI, extracted core, 6 min
   16 s on 8 cores): every
   seed within 250 uV, worst 131.0 uV at ss_cold and 134.5 uV at ff_hot (seed 2); untrimmed
@@ -234,6 +243,14 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
   were different samples. Fix: the drawn blocks come last in the top. With the DAC after the
   output stage the two runs gave 803.443 and 803.445 uV, seed for seed (scratch copy with only
   the DAC drawn).
+
+- **The untrimmed sigma of the 40 seeds rose 16.8 % from schematic to extracted core** (685.1 to
+  800.4 uV at tt), over the issue's 15 % bound. The extracted input stage has each unit of the
+  pairs and loads as its own instance (no m=), so its random draws differ from those of the
+  schematic's single devices, while the other blocks keep theirs (the two runs correlate at
+  0.73 seed for seed). 120 seeds on both netlists (signoff sim trim --samples 120, tt) give
+  817.9 and 861.4 uV (+5.3 %), and the three sets of 40 seeds give +16.8, +18.6 and -17.4 %:
+  sampling, not merged draws. Not mended; listed in signoff/pending.
 
 ## Offset contributions (design review DR-10)
 
