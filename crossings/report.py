@@ -11,6 +11,7 @@ status is 1 when any row is not met or has no result, after the file is written.
 """
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -45,6 +46,12 @@ def load_config(path, seen=None):
     return rows, corners
 
 
+def split_row(line):
+    """The cells of a Markdown table line; a pipe written as \\| stays inside its cell."""
+    cells = re.split(r"(?<!\\)\|", line.strip().strip("|"))
+    return [c.strip().replace("\\|", "|") for c in cells]
+
+
 def read_table(path):
     """signoff's table.md as a list of dicts by its header."""
     try:
@@ -53,13 +60,13 @@ def read_table(path):
         raise ReportError(f"cannot read {path}: {exc}") from None
     if len(lines) < 2 or not lines[0].startswith("| Row |"):
         raise ReportError(f"{path} is not a signoff table")
-    head = [c.strip() for c in lines[0].strip("|").split("|")]
+    head = split_row(lines[0])
     for need in ("Row", "Limit", "Worst", "Unit", "Where", "Status"):
         if need not in head:
             raise ReportError(f"{path} has no column {need}")
     out = []
     for ln in lines[2:]:
-        cells = [c.strip() for c in ln.strip("|").split("|")]
+        cells = split_row(ln)
         if len(cells) != len(head):
             raise ReportError(f"{path}: a line with {len(cells)} cells, not {len(head)}: {ln}")
         out.append(dict(zip(head, cells)))

@@ -3,9 +3,10 @@ sika-rail review table
 
 This is the one table of review findings for sika-rail. It holds the faults found in the plan
 before any circuit (DR-1 to DR-11), the two cases of the plan's second review (SR-1, SR-2), the
-faults found by reviewing the first cut on transistors (FC-1 to FC-9), and those met while the
-input stage was drawn (LY-1). Each row gives the failing case, its severity, the fix (or the
-reason there is none) and the row, test or run that covers it.
+faults found by reviewing the first cut on transistors (FC-1 to FC-9), those met while the
+input stage was drawn (LY-1), and those the crossings run found (CR-1 to CR-3). Each row gives
+the failing case, its severity, the fix (or the reason there is none) and the row, test or run
+that covers it.
 
 Severity is **high** where a row of the specification would fail or a bench would measure
 something other than what its row says, **medium** where a budget or design target is missed
@@ -178,6 +179,27 @@ doc/design-notes.md and the README name.
      - medium
      - The PMOS mirror feeding the p-pair is 1:1.4.
      - Row input_stage_gm (at least 160 uS at 0.15 V, VDD/2 and VDD-0.15 V, extracted).
+   * - CR-1
+     - Phase margin 52.3 deg at ss, 1.71 V, -40 C with resistors and capacitors low, IN+ VDD/2
+       (53.3 deg at 0.65 V), against 55 deg; ss_cold gives 63.0 deg. Low resistors move the
+       nulling zero up and lower the first stage's Gm (not traced further).
+     - high
+     - None yet: nulling resistors from L=50 to L=110 trade this crossing against ss_cold at
+       0.15 V (design notes). Listed in signoff/pending.
+     - make crossings (doc/crossings.md); loop bench at the crossing.
+   * - CR-2
+     - Follower error 4.42 mV at fs, 1.71 V, 85 C, against 3 mV; the start-up run's OUT ends at
+       0.1966 V with IN+ at 0.2 V. The loop gain there is 44 dB at both ends.
+     - high
+     - None yet: the loop gain shortfall of FC-2 (three attempts recorded). Listed in
+       signoff/pending.
+     - make crossings (doc/crossings.md); follower and startup benches at the crossing.
+   * - CR-3
+     - Disabled current 2.33 uA at fs, 1.71 V, 85 C (the stretch row's corner, ff at 85 C, reads
+       0.99 uA).
+     - medium
+     - None yet; not broken down by block. Listed in signoff/pending.
+     - make crossings (doc/crossings.md); supply bench at the crossing.
 
 Open points below the bar:
 

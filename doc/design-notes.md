@@ -212,6 +212,19 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
   seed within 250 uV, worst 131.0 uV at ss_cold and 134.5 uV at ff_hot (seed 2); untrimmed
   sigma of the ten seeds 955 uV at ss_cold and 1032 uV at ff_hot; drift up to 5.27 uV/C.
 
+- **Two rows missed at the crossings** (`make crossings`, run of eb58c1b, extracted core,
+  doc/crossings.md; 14 min on 8 cores). At ss, 1.71 V, -40 C with resistors and capacitors low
+  the phase margin is 52.3 deg at VDD/2 and 53.3 deg at 0.65 V (63.0 deg at ss_cold). With the
+  resistors low the nulling zero moves up (smaller RZP/RZN) and the first stage's Gm falls (the
+  smaller loads take more of the signal current; UGB 10.0 against 11.1 MHz); this reading has
+  not been traced further. A sweep of RZP/RZN (L=50, 60, 90, 110 at W=2; loop bench at six
+  corners) gave no length that holds both this crossing and ss_cold (as the loop-gain work
+  found at L=90): L=90 lifts the crossing to 55.0 deg at 0.65 V but drops ss_cold at IN+ 0.15 V
+  to 48.6 deg, L=60 drops the crossing to 50.1 deg. L=70 kept; open. At fs, 1.71 V, 85 C the
+  follower error is 4.42 mV, with 44 dB of loop gain at both ends (the shortfall of the
+  loop-gain attempts above), and the start-up run fails its own check (OUT ends at 0.1966 V for
+  0.2 V). Both stand in signoff/pending.
+
 ## Drawn blocks
 
 - **Magic's metal-3 minimum-area rule (met3.6) failed** on input-stage verticals that carry a
