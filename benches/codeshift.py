@@ -141,9 +141,11 @@ def shift_code(plot, codes=CODES):
     if "v(shift)" not in plot:
         raise CodeshiftError("the record has no v(shift)")
     k = float(plot["v(shift)"][0])
-    if k not in range(1, len(codes) + 1):
+    n = round(k)
+    # ngspice writes the parameter as computed: 3 may come back as 3.0000000000000004
+    if abs(k - n) > 1e-6 or n not in range(1, len(codes) + 1):
         raise CodeshiftError(f"shift {k:g} names none of the codes {codes}")
-    return codes[int(k) - 1]
+    return codes[n - 1]
 
 
 def held_code(plot, t):

@@ -134,6 +134,15 @@ def test_mid_rail_net_missing_vector_and_short_record_fail(tmp_path, capsys):
     assert rc == 1 and "before the last window" in out.err
 
 
+def test_shift_as_ngspice_computes_it():
+    # the CI run of 0559999 read shift 3 back as 3.0000000000000004 at every corner
+    plot = {"v(shift)": np.array([3.0000000000000004, 3.0000000000000004])}
+    assert bench.shift_code(plot) == -10
+    assert bench.shift_code({"v(shift)": np.array([0.9999999999999998])}) == 15
+    with pytest.raises(bench.CodeshiftError):
+        bench.shift_code({"v(shift)": np.array([2.001])})
+
+
 @pytest.mark.parametrize("value", [None, 0.0, 4.0, 1.5])
 def test_missing_or_unknown_shift_fails(tmp_path, capsys, value):
     cols = record(0.0, 300e-6)

@@ -212,6 +212,12 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
   seed within 250 uV, worst 131.0 uV at ss_cold and 134.5 uV at ff_hot (seed 2); untrimmed
   sigma of the ten seeds 955 uV at ss_cold and 1032 uV at ff_hot; drift up to 5.27 uV/C.
 
+- **The code-shift rows had no value for the -10 entry** in the CI run of 0559999 (22.6 min,
+  SIGNOFF FAIL): the post script compared the deck's shift number exactly with 3, and ngspice
+  wrote it as 3.0000000000000004. The runs themselves were right: read again with the mended
+  script they give code -10 held with no error and steps of 277.54, 249.56 and 313.84 uV at
+  tt, ss_cold and ff_hot. Fix: the number is rounded and must lie within 1e-6 of 1, 2 or 3
+  (a test with the value ngspice wrote).
 - **Two rows missed at the crossings** (`make crossings`, run of eb58c1b, extracted core,
   doc/crossings.md; 14 min on 8 cores). At ss, 1.71 V, -40 C with resistors and capacitors low
   the phase margin is 52.3 deg at VDD/2 and 53.3 deg at 0.65 V (63.0 deg at ss_cold). With the
