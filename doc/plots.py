@@ -55,7 +55,7 @@ def trim_transfer():
         ax.plot(np.arange(-15, 16), vos / 1e3, marker=".", label=corner)
     ax.set_xlabel("trim code")
     ax.set_ylabel("Vos (mV)")
-    ax.set_title("offset against code, VDD/2, schematic (trim_step bench)", fontsize=9)
+    ax.set_title("offset against code, VDD/2, extracted core (trim_step bench)", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()

@@ -26,47 +26,83 @@ cannot be reached.
 
 ## Results
 
-From the CI run named below (`make check`), all on the schematic (no layout is drawn yet),
-with the controller's gate netlist on the kit's transistor netlists. Each row at tt; where it
-is judged at other corners too, its worst corner as well.
+The figures below come from one CI run (`.ci/run` on a clean clone, empty HOME), named just
+above the table. Every whole-buffer bench simulates the extracted input stage and trim DAC
+(Magic, with their wiring capacitance) with the other leaf cells as schematics and the
+controller as the kit's standard-cell transistor netlists; the table calls this "extracted
+core". The fb_gate and Schmitt benches are on the schematic. Where a row is judged at several
+inputs or codes, "at tt" is the worst of them at tt and the worst column names the corner and
+input.
 
-Run: `.ci/run` on a clean clone of commit 343751e, 2026-12-25: `signoff run
-signoff/sika_rail.toml` ended SIGNOFF OPEN (28 of 29 spec items passed; the open one is the
-model row, not built); the whole .ci/run took 10.7 min wall on 8 cores. Every figure is from the schematic (sch.).
+CI run of 40cad77 (2026-12-25, 16:56 to 17:16 UTC): `.ci/run` green in 19.8 min, 334 tests
+passed; signoff/sika_rail.toml ends SIGNOFF OPEN (35 of 36 spec items met, model_wakeup open
+as not built; both planted faults caught); input_stage.toml and trim_dac.toml end SIGNOFF PASS.
 
-| row | limit | at tt | worst corner | bench |
-|---|---|---|---|---|
-| trimmed_offset (share of 40 seeds within 250 uV) | >= 0.95 | 1.0 (40 of 40), sch. | tt only | trim |
-| trimmed_offset_worst (stretch) | <= 250 uV | 147.5 uV, sch. | tt only | trim |
-| untrimmed_offset sigma (stretch) | none | 1.01 mV, sch. | tt only | trim |
-| offset_drift (stretch) | <= 2 uV/C | 2.87 uV/C worst seed, 5 of 40 above: missed, sch. | tt only | trim |
-| trim_step (all 30 steps) | 200 to 450 uV | 274.8 to 280.3 uV, sch. | 244.8 uV ss_cold, 322.3 uV ff_hot, sch. | trim_step |
-| wakeup (codes -15, 0, +15) | <= 2 us | 0.50 us (IN+ 0.2 V), sch. | 0.59 us ss_cold, sch. | wakeup |
-| phase_margin | >= 55 deg | 63.0 deg, sch. | 60.6 deg ff_hot VDD/2, sch. | loop |
-| ugb | >= 4 MHz | 5.94 MHz, sch. | 4.72 MHz ff_hot VDD-0.15, sch. | loop |
-| startup (IN+ 0.2 V, final value checked) | <= 2 us | 0.021 us, sch. | 0.021 us tt, sch. | startup |
-| follower_error | <= 3 mV | 0.95 mV, sch. | 1.86 mV ff_hot, sch. | follower |
-| supply_current | <= 400 uA | 158.2 uA, sch. | tt only | supply |
-| disabled_current (stretch) | <= 1 uA | (ff_hot only) | 0.993 uA ff_hot, sch. | supply |
-| no_float | <= 10 mV | 0.44 mV, sch. | 0.44 mV tt, sch. | float |
-| lockout | 0 changes | 0, sch. | 0 at every corner, sch. | lockout |
-| function_tt (tester procedure, 2 seeds) | <= 250 uV | 113.0 uV, sch. | tt only | tester |
-| function (every corner) | <= 250 uV | 113.0 uV, sch. | 113.0 uV tt, sch. | tester |
-| model_wakeup | <= 15 % | not built (pending) | | model |
-| logic_bench / logic_reset | 0 / 0 | 0 / 0 (Icarus, RTL) | | logic |
-| flow_violations / setup / hold slack | 0 / >= 0 / >= 0 ns | 0 / 18.04 / 0.29 ns (slow and fast Liberty) | | flow |
+| row | limit | at tt | worst (corner, input) | netlist | bench |
+|---|---|---|---|---|---|
+| trimmed_offset (share of 40 seeds within 250 uV) | >= 0.95 | 1.0 (40 of 40) | tt only | extracted core | trim |
+| trimmed_offset_worst (stretch) | <= 250 uV | 123.9 uV (seed 3) | tt only | extracted core | trim |
+| untrimmed_offset sigma (stretch) | none | 800.4 uV | tt only | extracted core | trim |
+| offset_drift (stretch) | <= 2 uV/C | 4.77 uV/C worst seed, 19 of 40 above: missed | tt only | extracted core | trim |
+| trim_step (all 30 steps) | 200 to 450 uV | 276.4 to 281.9 uV | 245.7 uV ss_cold, 318.9 uV ff_hot | extracted core | trim_step |
+| wakeup (codes -15, 0, +15) | <= 2 us | 0.566 us (IN+ 0.2 V, code -15) | 0.637 us ff_hot, VDD/2, code +15 | extracted core | wakeup |
+| phase_margin | >= 55 deg | 63.1 deg (VDD/2) | 59.3 deg ff_hot, VDD/2 | extracted core | loop |
+| ugb | >= 4 MHz | 6.37 MHz (VDD-0.15 V); 9.05 MHz at VDD/2 | 4.89 MHz ff_hot, VDD-0.15 V | extracted core | loop |
+| startup (IN+ 0.2 V, final value checked) | <= 2 us | 0.012 us | 0.012 us tt | extracted core | startup |
+| follower_error | <= 3 mV | 0.706 mV | 1.731 mV ff_hot | extracted core | follower |
+| supply_current | <= 400 uA | 163.8 uA | tt only | extracted core | supply |
+| disabled_current (stretch) | <= 1 uA | (ff_hot only) | 0.994 uA ff_hot | extracted core | supply |
+| no_float | <= 10 mV | 0.34 mV | 0.34 mV tt | extracted core | float |
+| lockout | 0 changes | 0 | 0 at every corner | extracted core | lockout |
+| function_tt (tester procedure, 2 seeds) | <= 250 uV | 4.1 uV | tt only | extracted core | tester |
+| function (every corner) | <= 250 uV | 4.1 uV | 143.0 uV ff_hot, seed 2 | extracted core | tester |
+| model_wakeup | <= 15 % | not built (pending) | | | model |
+| logic_bench / logic_reset | 0 / 0 | 0 / 0 | | RTL (Icarus) | logic |
+| flow_violations / setup / hold slack | 0 / >= 0 / >= 0 ns | 0 / 18.04 / 0.29 ns | slow and fast Liberty | gates | flow |
 
-The project's own rows (same run): op_diff_mv at most 0.127 mV (limit 1 mV) in the loop,
-follower, trim_step and trim benches; at ss_cold with IN+ at 0.45, 0.55 and 0.65 V (the input
-pairs' handover) phase margin at least 64.5 deg and UGB at least 7.9 MHz; feedback gate at most
-0.85 kohm (ss_cold) and 41 fF; Schmitt delay at most 3.2 ns, current at most 2.7 uA; start-up
-with IN+ at 0.2 V ends with OUT at 0.1992 to 0.1999 V (row startup_final, 0.197 to 0.203). Both
-planted faults (an EN-low pull-down cut in input_stage, a wrong ENTER key in the controller)
-were caught.
+The project's own rows in the same run, all met except the two stretch rows of loop gain:
+op_diff_mv at most 0.22 mV (limit 1 mV) in the loop, follower, trim_step, oppoint and trim
+benches; class-AB margin at least 118 mV and quiescent current 63.3 to 106.9 uA (ss_cold to
+ff_hot); cascodes at full scale 0.97 of their nominal current; at ss_cold with IN+ at 0.45, 0.55
+and 0.65 V (the pairs' handover) phase margin at least 66.9 deg and UGB at least 11.3 MHz;
+code-shift entries of +15, -15 and -10 at 10 MHz with no code error and steps of 277.5 to
+278.1 uV at tt (248.6 to 319.1 uV over the corners); start-up ends with OUT at 0.1989 to
+0.1999 V and never above VDD; feedback gate at most 0.85 kohm and 41 fF; Schmitt delay at most
+3.2 ns. The stretch rows dc_loop_gain_mid and dc_loop_gain_ends read 62.4 to 71.2 dB at VDD/2
+and 45.4 to 75.1 dB at 0.15 V and VDD-0.15 V, against 80 and 55 dB (the design notes have
+the three attempts). Both planted faults of the buffer (an EN-low pull-down cut in the drawn
+input stage and its schematic, a wrong ENTER key in the controller) were caught.
+
+The drawn blocks have their own configurations, both ending SIGNOFF PASS in the same run (DRC
+clean, LVS match, extracted):
+
+| block | rows | figures | area |
+|---|---|---|---|
+| input_stage | input_stage_gm >= 160 uS at 0.15 V, VDD/2 and VDD-0.15 V; input_stage_tail <= 10 % | 169.2 uS (ff_hot, 0.15 V) to 249.8 uS; tail within 6.9 % | 15438 um2 |
+| trim_dac | trim_dac_monotonic (smallest step of 31 codes) >= 22 nA; trim_dac_dnl <= 0.18 LSB | 64.5 nA; 0.005 LSB | 5199 um2 |
+
+Runs outside CI, each recorded where it is described:
+
+- `make crossings` (run of eb58c1b, extracted core, doc/crossings.md): nine crossings of
+  process, supply, temperature and passives. Two rows are missed there and listed in
+  signoff/pending: phase margin 52.3 deg at ss, 1.71 V, -40 C with resistors and capacitors low
+  (IN+ VDD/2), and follower error 4.42 mV at fs, 1.71 V, 85 C, where the start-up run also
+  fails its own final-value check. The disabled current reads 2.33 uA at fs, 85 C (stretch), and
+  of the stretch rows of loop gain dc_loop_gain_mid is missed at all nine crossings and
+  dc_loop_gain_ends at seven.
+- `make trim-corners` (tree of e7d8b99, extracted core): ten seeds at ss_cold and ff_hot, every
+  one within 250 uV, worst 134.5 uV (design notes).
+- The trim at tt with 120 seeds on the schematic and on the extracted core (signoff sim trim
+  --samples 120): untrimmed sigma 817.9 and 861.4 uV (+5.3 %). The 40 locked seeds give 685.1
+  and 800.4 uV (+16.8 %, over the 15 % that the drawn core is held to; listed in
+  signoff/pending), which the other sets of 40 seeds show to be sampling (design notes).
+- `make offset-terms` (the offset contributions, design notes).
 
 ![wake-up](doc/wakeup.png) ![offset against code](doc/trim_transfer.png)
+![input stage layout](doc/input_stage_layout.png) ![trim DAC layout](doc/trim_dac_layout.png)
 
-The plots are from the same benches at tt (`make plots` after a signoff run).
+The wake-up plot (tt) and the offset against code (tt, ss_cold, ff_hot) are drawn by `make plots`
+from the signoff run of 0559999, whose circuit and benches are those of the run above.
 
 What is not met, not built or not yet run stands in `signoff/pending`, which CI prints.
 
@@ -89,6 +125,7 @@ every failure is on the pending list).
     make flow         # the kit's OpenROAD flow on the controller
     make crossings    # each block's shortest bench at nine crossings, into doc/crossings.md
     make offset-terms # the offset sensitivity study at three corners (design notes, DR-10)
+    make trim-corners # the trim of ten seeds at ss_cold and ff_hot (design notes)
 
 While designing, run one bench at one corner with
 `signoff sim signoff/sika_rail.toml BENCH --corner tt`.
@@ -109,6 +146,6 @@ While designing, run one bench at one corner with
 - `signoff/`: the locked specification rows (copied, not edited), the project's
   configurations (the buffer, and one for each drawn block) and the pending list.
 - `crossings/`, `studies/`: configurations for runs outside CI (the crossings, the offset
-  study).
+  study, the trim at the corners).
 - `doc/`: design notes (each design failure with its cause and fix), the review table, the
   blocks as built, the crossings run, the controller and the measurement code.

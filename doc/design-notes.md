@@ -206,7 +206,7 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
   (EN plus the 2 us wake-up limit) and the run ends at 9 us. At tt, IN+ 0.2 V, the three wake-up
   times are the same to nine digits as the 12 us run's, and OUT's mean 4 to 5 us after EN equals
   that of 9 to 10 us after EN to 0.1 uV (scratch copy of the run folder); run side by side, the
-  short run took 94 s and the 12 us run 167 s. Lockout at tt and ff_hot: no code change, 109 and 116 s.
+  short run took 94 s and the 12 us run 167 s. The CI run of 40cad77 then took 19.8 min (the spec rows 1096 s). Lockout at tt and ff_hot: no code change, 109 and 116 s.
 - **make trim-corners** (the tree of the commit that moved it out of CI, extracted core, 6 min
   16 s on 8 cores): every
   seed within 250 uV, worst 131.0 uV at ss_cold and 134.5 uV at ff_hot (seed 2); untrimmed
