@@ -4,10 +4,7 @@
     python3 benches/codeshift.py pwl > benches/codeshift_pwl.sp
     python3 benches/codeshift.py measure $SIGNOFF_DIR/codeshift.raw
 
-Each code is shifted in its own run (the deck's parameter shift picks it from CODES): EN low,
-EN high, Vos(0) in a window, the gate opens, IN- is driven, ENTER, the code and EXIT are
-clocked in at 10 MHz, IN- is released, the gate closes, and Vos(code) is read in a second
-window. The step is (Vos(code) - Vos(0)) / code.
+The deck's parameter shift picks one code of CODES a run; the step is (Vos(code) - Vos(0)) / code.
 """
 
 import sys

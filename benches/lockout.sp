@@ -1,11 +1,4 @@
 lockout: with lock high, the tester's keys and a code on IN+ and IN- must not change the trim code
-* The bench fixture (10 uA bias, 1 kohm drivers, fb_gate, 10 kohm to VDD/2 and 20 pF), lock
-* high, code +5 on the pins (S=0, M=0101). EN low until 1 us, then high; at 3 us (the wake-up
-* limit after EN) the gate opens and IN- is driven (the tester's order), and ENTER, the code -3
-* and EXIT are clocked in at 10 MHz from 3.2 us (benches/lockout_pwl.sp, generated); IN- is
-* released at 7 us and the gate closes at 7.05 us. The post script counts every crossing of half
-* the supply by the code bits the DAC sees (C4..C0, normalised to VDD) from 0.1 us on:
-* code_changes.
 .include $ROOT/src/sika_rail.spice
 .include $ROOT/build/tm_ctrl/tm_ctrl.spice
 .include $ROOT/benches/fixture.sp
@@ -21,9 +14,11 @@ vhi   HI 0 {vdd}
 ven   EN_S 0 pwl(0 0 1u 0 1.005u {vdd})
 bclk  INP_S 0 v = v(HI) * v(UCLK)
 bdat  INN_S 0 v = v(HI) * v(UDAT)
+* gate opens at 3 us, 2 us after EN (the wake-up limit)
 vfbon FBON 0 pwl(0 {vdd} 3u {vdd} 3.005u 0 7.05u 0 7.055u {vdd})
 vfbnb FBONB 0 pwl(0 0 3u 0 3.005u {vdd} 7.05u {vdd} 7.055u 0)
 vdrv  INN_DRV 0 pwl(0 0 3.05u 0 3.055u {vdd} 7u {vdd} 7.005u 0)
+* lock high, code +5 on the pins
 xb VDD VB EN_S INP_S 0 0 HI 0 HI HI FBON FBONB OA O N INN_S INN_DRV bench_fixture
 vo O OA 0
 .control
