@@ -56,5 +56,6 @@ if abs(lo_) > 1e-9 or abs(hi_) > 1e-9
 end
 let err_mv = 1000 * vecmax(abs(v(oa) - v(inp_s)))
 echo err_mv = $&err_mv
+write follower.raw v(oa) v(inp_s)
 .endc
 .end

@@ -63,5 +63,6 @@ let t0_db = db(tm_[0])
 echo ugb_mhz = $&ugb_mhz
 echo pm_deg = $&pm_deg
 echo dc_loop_gain_db = $&t0_db
+write loop.raw t_
 .endc
 .end

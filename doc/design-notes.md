@@ -196,8 +196,9 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
   ss_cold and ff_hot cost about 30 CPU-minutes. Fix: each code is now its own run (shift 1 to 3),
   its rows come first among the project's rows, and the corner trim runs by `make trim-corners`
   (studies/trim_corners.toml). Each entry now starts from EN low at t = 0, so this bench no
-  longer shows EN low clearing a held code; the tester bench still does, since every pass
-  starts from EN low and reads Vos(0) again.
+  longer shows EN low clearing a held code. No transistor bench shows it now: the tester bench
+  simulates each pass afresh from the EN-low state. The controller's RTL bench drives rst_n
+  low against its reference model, which clears the held state.
 - **CI still ran over 30 minutes after the code-shift split** (the run of e7d8b99 was cut off at
   22 min with the code-shift runs just started, each run 25 to 60% slower than in the run
   before). The wake-up runs held 2 us of EN low and 10 us after EN, and the lockout run waited
@@ -270,6 +271,46 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
   0.73 seed for seed). 120 seeds on both netlists (signoff sim trim --samples 120, tt) give
   817.9 and 861.4 uV (+5.3 %), and the three sets of 40 seeds give +16.8, +18.6 and -17.4 %:
   sampling, not merged draws. Not mended; listed in signoff/pending.
+
+## Model
+
+- **The first wake-up model missed at IN+ = 0.2 V** by 11.3 % at tt, 19.4 % at ss_cold and
+  22.9 % at ff_hot with code +15 (model bench at the three corners, working tree of
+  2026-12-25, extracted core; limit 15 %). It took the loop as two poles through the loop
+  bench's UGB and phase margin. Cause: at 0.2 V the return ratio carries a pole-zero doublet.
+  Below about 5 MHz |T| is 1.5 times lower than the two-pole fit through the crossover (an
+  integrator of 10.7 against 16.1 MHz at tt), so after the slew to 0.2 V OUT closes its last
+  millivolts with about 1/wz (some 30 ns) and not with the crossover. At ff_hot this slow tail
+  and the DAC line's tail have opposite signs at code +15 and cancel, which is why +15 wakes
+  first there. A second slip made it worse: the n-pair's tail at 0.2 V ends near zero, and the
+  model took that final value as the slew current before the p-pair turns on. Fix: the loop
+  is fitted to the loop bench's return ratio (integrator, doublet and output pole, least
+  squares of log T from f_c/30 to 3 f_c), and the n-pair slews OUT to its floor with its tail
+  waveform from the VDD/2 run. The model then agrees within 6.4, 9.0 and 8.3 % at tt, ss_cold
+  and ff_hot (largest of the six cases each).
+- **A bias line is taken as settled within 2 % of its swing.** This one band was chosen by
+  comparing the model with the transistors: at VDD/2 and code 0 the model's wake-up is the
+  time of PCAS, the slowest line, 0.272, 0.305 and 0.244 us against 0.288, 0.308 and 0.225 us
+  (tt, ss_cold, ff_hot). A band of 1 % gives PCAS 0.308, 0.343 and 0.276 us (up to +23 %), a
+  band of 5 % 0.215, 0.248 and 0.191 us (down to -25 %).
+- **The noise analysis at ff_hot fell back to a transient operating point** and read
+  860 uV/rtHz at 10 kHz. The noise analysis solves its own operating point after the seeded
+  one, and Newton's first try fails there. Fix: rshunt = 1e12 for the noise run only, so gmin
+  stepping converges (78 nV/rtHz at 10 kHz); an operating point after it must lie within 1 mV
+  of the seeding transient's end, and the model bench fails on any transient fallback.
+- **The DAC line is slower than its budget.** With code +15 at VDD/2 the DAC's share of the
+  offset is within 1 mV after 0.45, 0.35 and 0.60 us at tt, ss_cold and ff_hot (dac_line
+  bench), against the plan's 0.3 us for the line; the IDAC line's wiring closes its last
+  millivolts with a slow tail (see Drawn blocks). The whole wake-up stays at 0.64 us worst
+  against the 1.5 us worst-corner target, and slew and settling take under 0.2 us of their
+  0.8 us, so the line's share moves to 0.7 us, which the project's dac_line row holds.
+- **The planted cut of the start-up path could not trip an op_diff_mv row.** The bias has no
+  self-biased loop (every current copies IBIAS), and its only start-up path is the pre-charge
+  MIB/MIS of the DAC line while RDY is low. Cut, the line charges from MID's 1 uA in about
+  1.8 us (dac_line block runs: 1.76 to 1.77 us at the three corners), well inside the 8 us
+  seeding transients, so every operating point still agrees with its transient. The cut is
+  planted as bias_precharge_cut (a mistyped drain label) and the dac_line row catches it. The
+  transistors' wake-up was not run with the cut.
 
 ## Offset contributions (design review DR-10)
 

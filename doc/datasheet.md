@@ -1,0 +1,373 @@
+# sika-rail datasheet
+
+sika-rail is a rail-to-rail unity-gain buffer IP for SKY130 (sky130A). It runs from 1.71 to
+1.89 V over -40 to 85 C, settles within 2 us of enable, and drives 10 kohm to VDD/2 in parallel
+with 20 pF. It is meant for the signal-monitoring channel of a duty-cycled sensor hub, where the
+buffer is powered down between samples.
+
+Its offset is trimmed in production through the buffer's own input pins. A small test-mode
+controller listens on IN+ (clock) and IN- (data) for an enter key, a 5-bit sign-magnitude trim
+code and an exit key, and the code steers a current DAC between the input stage's loads. Once
+the tester has found the code, it is burnt into OTP together with a lock bit. From then on the
+trim pins set the code and test mode can no longer be reached.
+
+The input stage has an nfet_01v8_lvt pair and a pfet_01v8 pair with a one-transistor switch
+that hands the tail current from one to the other, so the input range reaches 0.15 V from either
+rail. A folded-cascode summing stage drives a class-AB output with translinear control and
+Miller compensation. Schmitt triggers on IN+ and IN- feed the controller.
+
+```
+ IBIAS  EN                                    LOCK  TRIM_S TRIM_M3..0
+   |    |                                       |        |
+ +-v----v-+  PB NB PCAS NCAS VSW EN_I ENB        |        |
+ |  bias  |------------------------+             |        |
+ +--------+--RDY--+   IDAC         |             |        |
+ INP --+--------->+-------------+  |             |        |
+ INN --|--+------>| input_stage |-XP1,XP2--+---------------------------+
+       |  |       | n + p pairs |-XN1,XN2--|->[summing_stage]--GP,GN-->[output_stage]--+--> OUT
+       |  |       +-------------+          |   folded cascode,          class AB,     |
+       |  |           [trim_dac]<-12 gates-[trim_dec]<-code[4:0]-[tm_ctrl]<-pins, LOCK   |
+       |  |      sinks from XP1 or XP2                 ^clk   ^din   |sch_en          |
+       +--|-->[schmitt]--------------------------------+      |      v                |
+          +-->[schmitt]---------------------------------------+  (both Schmitts)      |
+ in use and in every bench: OUT --[fb_gate]-- INN; load 10 kohm to VDD/2 and 20 pF ----+
+```
+
+The feedback gate (fb_gate) is not part of the IP. It is the chip's transmission gate from OUT
+to IN-, which closes the unity-gain loop in operation and which the tester opens while it
+shifts a code in. Every whole-buffer figure in this datasheet includes it.
+
+## Pins
+
+The subcircuit is `sika_rail VDD VSS IBIAS EN INP INN OUT TRIM_S TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0
+LOCK`.
+
+| pin | direction | level | meaning |
+|---|---|---|---|
+| VDD | supply | 1.71 to 1.89 V | supply |
+| VSS | supply | 0 V | ground |
+| IBIAS | current input | 10 uA into the pin, one NMOS VGS above VSS | bias reference, an NMOS diode to VSS. The diode stays in place with EN low, so the chip's bias source stays in compliance. |
+| EN | digital input | CMOS, VSS or VDD | high enables the buffer. Low powers it down and resets the controller. |
+| INP (IN+) | analog input | 0.15 V to VDD-0.15 V in operation, VSS to VDD as the tester's clock | non-inverting input. In test mode it carries the tester's clock. |
+| INN (IN-) | analog input | as INP | inverting input, tied to OUT through the feedback gate. In test mode, with the gate open, it carries the tester's data. |
+| OUT | analog output | 0.15 V to VDD-0.15 V | buffer output. High impedance with EN low. |
+| TRIM_S | digital input, static | CMOS | sign of the trim code from OTP (1 = negative) |
+| TRIM_M3..TRIM_M0 | digital inputs, static | CMOS | magnitude of the trim code from OTP, 0 to 15, TRIM_M3 the MSB |
+| LOCK | digital input, static | CMOS | OTP lock bit. High: the trim pins set the code, the Schmitt triggers are off and test mode is unreachable. |
+
+The trim code c runs from -15 to +15. It is +M with TRIM_S low and -M with TRIM_S high, where M
+is TRIM_M3..TRIM_M0. A positive code raises the offset Vos = V(OUT) - V(INP) by one step per
+code, and +0 and -0 give the same offset. For example, TRIM_S = 1 with TRIM_M3..0 = 0101 is
+code -5.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply VDD | 1.71 to 1.89 V |
+| temperature | -40 to 85 C |
+| bias current into IBIAS | 10 uA from the chip's bias source |
+| input range (IN+) | 0.15 V to VDD-0.15 V |
+| load on OUT | 10 kohm to VDD/2 in parallel with 20 pF |
+| feedback | OUT to IN- through the feedback gate: nfet_01v8_lvt W=10 um L=0.15 um in parallel with pfet_01v8_lvt W=20 um L=0.35 um, closed in operation |
+| trim pins and LOCK | static, driven from OTP |
+| test-mode clock on IN+ | up to 10 MHz, high and low at least 40 ns |
+
+The corners of the figures below are tt (typical process, 1.8 V, 27 C), ss_cold (slow, 1.71 V,
+-40 C, resistors and capacitors high) and ff_hot (fast, 1.89 V, 85 C, resistors and capacitors
+low).
+
+## Electrical characteristics
+
+Every figure in this section comes from the CI run of 91cb208 (2026-12-25) on the extracted
+core, unless its row says schematic. The extracted core is the drawn input stage and trim DAC
+extracted from their layout with their wiring capacitance, the other leaf cells as schematics
+with estimated wire loads, and the controller as the kit's standard-cell transistor netlists.
+The benches wrap the buffer in the bias source, drivers of 1 kohm, the feedback gate and the
+rated load.
+
+Min and Max are the extremes over the three corners and over every input, code or mismatch seed
+that the condition names. Typ is the tt figure, the worst at tt where the condition names
+several. A dash means that the bench does not run there.
+
+| parameter | condition | min | typ | max | unit | limit | netlist, bench |
+|---|---|---|---|---|---|---|---|
+| supply current, enabled | EN high, lock high, code 0, IN+ at VDD/2 | - | 163.8 | 184.7 (ff_hot) | uA | 400 at tt | extracted core, supply (tt, ff_hot) |
+| supply current, disabled | EN low, lock high, largest of IN+ at 0.15 V, VDD/2 and VDD-0.15 V and of IN- at either rail with the gate open | - | 0.006 | 0.994 (ff_hot) | uA | 1 at ff_hot (stretch) | extracted core, supply (tt, ff_hot) |
+| untrimmed offset, sigma | IN+ at VDD/2, code 0, 40 mismatch seeds | - | 800 | - | uV | none | extracted core, trim (tt) |
+| offset at code -15 | IN+ at VDD/2, no mismatch | -5.53 (ff_hot) | -4.43 | -3.89 (ss_cold) | mV | | extracted core, trim_step |
+| offset at code +15 | IN+ at VDD/2, no mismatch | 3.52 (ss_cold) | 3.90 | 3.95 (ff_hot) | mV | | extracted core, trim_step |
+| trim step | each of the 30 steps from code -15 to +15, IN+ at VDD/2 (typ: mean at tt) | 245.7 (ss_cold) | 277.7 | 318.9 (ff_hot) | uV | 200 to 450, every step | extracted core, trim_step |
+| trimmed offset, code on the pins | IN+ at VDD/2, 40 mismatch seeds, each seed's code from the two-point rule below, lock high | 0.31 | 123.9 (40 of 40 within 250) | 123.9 | uV | 38 of 40 within 250 | extracted core, trim (tt) |
+| trimmed offset, tester procedure | the whole procedure in transient, 2 mismatch seeds at each corner | 0.2 | 4.1 | 143.0 (ff_hot) | uV | 250 | extracted core, tester |
+| trimmed offset drift | 0 to 70 C, 40 mismatch seeds | 0.06 | 4.77 | 4.77 | uV/C | 2 (stretch, missed) | extracted core, trim (tt) |
+| follower error, \|OUT - IN+\| | IN+ from 0.15 V to VDD-0.15 V, code 0, no mismatch | 0.47 (ss_cold) | 0.71 | 1.73 (ff_hot) | mV | 3 | extracted core, follower |
+| unity-gain bandwidth | IN+ at VDD/2 | 7.67 (ff_hot) | 9.05 | 11.13 (ss_cold) | MHz | | extracted core, loop |
+| unity-gain bandwidth | IN+ at 0.15 V, VDD/2 and VDD-0.15 V | 4.89 (ff_hot, VDD-0.15 V) | 6.37 | 22.5 (ss_cold, 0.15 V) | MHz | 4 | extracted core, loop |
+| phase margin | IN+ at 0.15 V, VDD/2 and VDD-0.15 V | 59.3 (ff_hot, VDD/2) | 63.1 | 76.6 (tt, 0.15 V) | deg | 55 | extracted core, loop |
+| phase margin | ss_cold, IN+ at 0.45, 0.55 and 0.65 V (the pairs' handover) | 66.9 | - | 71.9 | deg | 55 | extracted core, loop (ss_cold) |
+| DC loop gain | IN+ at VDD/2 | 62.4 (ff_hot) | 69.3 | 71.2 (ss_cold) | dB | 80 (stretch, missed) | extracted core, loop |
+| DC loop gain | IN+ at 0.15 V and VDD-0.15 V | 45.4 (ff_hot, VDD-0.15 V) | 51.6 | 75.1 (ss_cold, 0.15 V) | dB | 55 (stretch, missed) | extracted core, loop |
+| wake-up time | EN rising to OUT within 1 mV of final, codes -15, 0 and +15, IN+ at VDD/2 and 0.2 V | 0.225 | 0.566 | 0.637 (ff_hot, VDD/2, +15) | us | 2 | extracted core, wakeup |
+| start-up time | VDD, bias supply and EN ramped together over 10 us, IN+ at 0.2 V, OUT within 1 mV of final after VDD is up | 0.008 | 0.012 | 0.012 | us | 2 | extracted core, startup |
+| feedback gate on-resistance | largest over 0.15 V to VDD-0.15 V | 0.32 (ff_hot) | 0.41 | 0.85 (ss_cold) | kohm | 2 | schematic, fb_gate |
+| feedback gate capacitance at IN- | | 40.1 | 40.1 | 40.6 | fF | 800 | schematic, fb_gate |
+| Schmitt trigger thresholds | IN rising / falling | 1.05 / 0.62 (ss_cold) | 1.09 / 0.71 | 1.14 / 0.79 (ff_hot) | V | | schematic, schmitt |
+| Schmitt trigger hysteresis | | 0.35 (ff_hot) | 0.38 | 0.42 (ss_cold) | V | | schematic, schmitt |
+| Schmitt trigger delay | 5 ns input edges, 10 fF load | 2.77 | 2.97 | 3.23 (ss_cold) | ns | 25 | schematic, schmitt |
+| Schmitt trigger current, each | lock low, EN high, input at VDD/2 | 0.99 (ss_cold) | 1.81 | 2.70 (ff_hot) | uA | 5 | schematic, schmitt |
+
+In the start-up run OUT ends at 0.1989 to 0.1999 V for IN+ at 0.2 V and never rises above VDD.
+The supply-current rows are taken with lock high, so they hold for a locked part. A part with
+lock low and EN high also runs its two Schmitt triggers, which adds up to twice the Schmitt
+trigger current above.
+
+## Trimming and the tester procedure
+
+The tester trims each part before its OTP is programmed, and the procedure assumes that the trim
+pins read code 0 while it works. It measures the offset, shifts a code in through IN+ and IN-,
+measures again, and from the two readings computes the code to burn. Every pass of the
+procedure starts from EN low. The controller holds a shifted code until EN falls, and an aborted
+shift would leave it waiting for code bits, so EN low is the one clean starting point. The
+figures in this section come from the CI run of 91cb208, extracted core.
+
+### Entering test mode and shifting a code
+
+With lock low and EN high, the controller samples IN- on every rising edge of IN+ and watches
+the last 16 bits. The tester changes IN- on the falling edges of IN+, so the data is stable for
+half a period on either side of the sampling edge. A shift is 37 bits, most significant bit
+first:
+
+| bits | content |
+|---|---|
+| 16 | ENTER key, 0xB4E2 |
+| 5 | the code: S, M3, M2, M1, M0 (S = 1 for a negative code) |
+| 16 | EXIT key, 0x4B1D |
+
+After the fifth code bit the shifted code overrides the trim pins. The EXIT key then puts the
+controller in its hold state, where nothing on the pins changes the code until EN falls. Neither
+key is all ones, all zeros or a repeated pattern. In follower operation IN- follows IN+ with a
+small lag, so the sampled bits do not alternate as the keys do, and a slow analog signal does not
+enter test mode. A locked part cannot enter it at all.
+
+The clock runs at up to 10 MHz, with high and low at least 40 ns each, at full swing between VSS
+and VDD. The Schmitt thresholds in the table above decide the levels. The routed controller
+meets timing at 10 MHz at the kit's slow and fast Liberty corners with a 5% derate (setup slack
+18.04 ns, hold slack 0.29 ns), with its data launched on the falling clock edge and up to 25 ns
+of skew allowed between the two Schmitt triggers.
+
+One pass of the tester, as the tester bench runs it:
+
+1. EN low for at least 1 us, then EN high with the feedback gate closed.
+2. Wait 5 us and measure Vos(0) as the mean of V(OUT) - V(IN+) over 1 us.
+3. Open the feedback gate, then drive IN- (50 ns later), then start the clock (50 ns later).
+   IN+ falls from its level to VSS at the start of the first bit.
+4. Clock ENTER, the code and EXIT at 100 ns a bit (3.7 us). After the last bit IN+ returns from
+   VDD straight to its level, so no extra rising edge is made.
+5. Release IN- (50 ns after the last bit), then close the feedback gate (50 ns later).
+6. Wait 5 us and measure Vos(code) over 1 us.
+
+The order of step 3 and step 5 matters. Driving IN- with the gate closed would fight OUT
+through the gate, and closing the gate while IN- is still driven would put the driver into the
+loop during the measurement.
+
+![tester timing](tester_timing.png)
+
+The diagram draws one pass of code -5 from the tester bench's own waveforms and times (made by
+`python3 doc/timing.py`). Breaks leave out time, and the bits between them are drawn to scale.
+
+### Computing the code
+
+The tester uses the typical step s_nom = 278 uV (tt, 27 C, 277.7 uV in the table above) for its
+first guess. Rounding is to
+the nearest integer with halves away from zero, and a code is always clamped to -15..+15.
+
+1. Measure Vos(0). A part with |Vos(0)| above 15.5 s_nom (4.31 mV) is beyond the trim range and
+   is rejected.
+2. Shift c1 = round(-Vos(0) / s_nom), or +1 where that gives 0, so that the part's own step can
+   be measured. From the pass's two readings the part's step is
+   s = (Vos(c1) - Vos(0)) / c1.
+3. If s lies outside 200 to 450 uV (a code that did not take, an aborted shift, a wrong sign),
+   the pass is repeated from EN low. Otherwise a part with |Vos(0)| above 15.5 s is rejected,
+   and if |Vos(c1)| is at most s/2, c1 is the code.
+4. Else shift c2 = c1 + round(-Vos(c1) / s) and check its step (Vos(c2) - Vos(0)) / c2 in the
+   same way. c2 is then the code. If c2 is 0, a pass without a shift gives the final Vos(0).
+
+A pass is also repeated when |V(IN-) - V(OUT)| exceeds 50 uV in a measurement window, which
+shows a driver left on IN-. The procedure allows two repeats in all, and the next failed pass
+rejects the part. Every Vos(0) reading of one part must agree within 50 uV, else the procedure
+stops without a decision.
+
+Two examples from the tester bench:
+
+- tt, seed 1: Vos(0) = -1148.8 uV gives c1 = 4. Vos(4) = -4.1 uV, so s = 286.2 uV and
+  |Vos(4)| is below s/2. Code +4 is kept, in two passes.
+- ff_hot, seed 1: Vos(0) = -2089.8 uV gives c1 = 8. Vos(8) = +565.2 uV, so s = 331.9 uV and
+  |Vos(8)| is above s/2. c2 = 8 + round(-1.70) = 6 gives Vos(6) = -116.8 uV, a step of
+  328.8 uV. Code +6 is kept, in three passes.
+
+The code-shift bench enters codes +15, -15 and -10 at 10 MHz at every corner. Each was held on
+the controller's code nets without error, and the offset moved by 248.6 to 319.1 uV per code,
+in line with the trim step.
+
+### Burning the lock
+
+When the code is found, the tester programs its sign into TRIM_S and its magnitude into
+TRIM_M3..TRIM_M0, and burns LOCK. With LOCK high the controller is held in reset, the pins set
+the code whatever the controller held, and both Schmitt triggers are off, so test mode cannot be
+reached and the Schmitt triggers draw no current. The lockout bench clocks a full ENTER, code
+and EXIT sequence into a locked part at every corner and sees no change of the code.
+
+## Power-down and wake-up
+
+EN high enables the buffer. With EN low every internal node is driven to a rail, the controller
+is reset and the trim DAC is off. In the float bench the EN-low state reached from all nodes low
+and from all nodes high differs by at most 0.34 mV on any node (limit 10 mV). The pins are as
+follows with EN low:
+
+| pin | state with EN low |
+|---|---|
+| VDD, VSS | supplies. The disabled current is 0.006 uA at tt and 0.994 uA at ff_hot. |
+| IBIAS | still sinks the 10 uA through its NMOS diode. This current is not part of the disabled current. |
+| EN | low |
+| INP, INN | high impedance. Both input pairs are off and the Schmitt triggers are disabled with their outputs low. |
+| OUT | high impedance, held by the load (VDD/2 through the 10 kohm) |
+| TRIM_S, TRIM_M3..0, LOCK | CMOS inputs. The trim DAC is off, so the code has no effect. |
+
+The EN-low figures come from runs that start in the EN-low state. EN falling from high has not
+been run as a bench of its own.
+
+The wake-up time runs from EN rising to OUT's last entry within 1 mV of its final value. The
+wakeup bench starts from the EN-low state with the code on the pins and lock high (CI run of
+91cb208, extracted core).
+
+| corner | IN+ | code -15 | code 0 | code +15 |
+|---|---|---|---|---|
+| tt | VDD/2 | 0.455 us | 0.288 us | 0.448 us |
+| tt | 0.2 V | 0.566 us | 0.537 us | 0.522 us |
+| ss_cold | VDD/2 | 0.378 us | 0.308 us | 0.408 us |
+| ss_cold | 0.2 V | 0.604 us | 0.597 us | 0.591 us |
+| ff_hot | VDD/2 | 0.633 us | 0.225 us | 0.637 us |
+| ff_hot | 0.2 V | 0.556 us | 0.466 us | 0.444 us |
+
+At tt and ff_hot the codes of +15 and -15 wake more slowly at VDD/2, because the DAC's gate
+line carries the wiring of the drawn DAC and closes its last millivolts with a tail of about
+0.25 us.
+
+## Behavioural model
+
+A Python model of the buffer (model/sika.py) covers what the transistor benches are too slow
+for: the trim yield of a large population, and quick estimates of offset per code, gain error,
+settling and noise. Each quantity is one function with the symbols of the design. Its
+parameters come from short block runs at the corner, which the model bench makes itself
+through the same kit models and netlists as the other benches, and the bench then runs the
+whole buffer's wake-up at that corner and compares the two. The model's figures below come
+from the model bench at tt, ss_cold and ff_hot on the extracted core (signoff sim of the model bench on the tree of the commit that added the model, 2026-12-25).
+
+| parameter | block run | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| offset step per code, (Vos(+15) - Vos(-15)) / 30 | input stage, DAC, summing stage at EN high, output stage's inputs held | 275.4 uV | 245.1 uV | 313.7 uV |
+| bias lines settled within 2 % (PCAS the slowest) | bias, summing and output stages from EN low, XP and XN held | 0.272 us | 0.305 us | 0.244 us |
+| DAC's share within 1 mV, code +15, IN+ at VDD/2 | bias, decoder, DAC and input stage from EN low (dac_line) | 0.457 us | 0.353 us | 0.609 us |
+| p-pair tail at half its final current, IN+ at 0.2 V | the same run at 0.2 V | 0.399 us | 0.439 us | 0.368 us |
+| lowest input the n-pair follows alone (switch held off) | input stage, DC sweep | 0.424 V | 0.491 V | 0.366 V |
+| compensation capacitor Cc (each of two) | the output stage's MIM capacitor as drawn | 1.166 pF | 1.311 pF | 1.030 pF |
+| loop at VDD/2: integrator, doublet zero and pole, output pole | the loop bench's return ratio, fitted | 8.30, 4.34, 8.90, 9.33 MHz | 9.12, 4.41, 10.43, 10.43 MHz | 7.56, 3.86, 7.54, 7.54 MHz |
+| loop at 0.2 V | the same | 10.66, 6.10, 17.46, 17.46 MHz | 11.54, 5.34, 18.50, 18.50 MHz | 11.23, 6.31, 14.91, 15.64 MHz |
+
+The wake-up envelope works like this. After EN rises OUT is not driven until the signal path's
+slowest bias line has settled, and the load holds it at VDD/2. Below the n-pair's lowest input
+OUT can only follow down to that level until the p-pair's tail has come up through the
+switch. OUT then slews at the active tail's current over both compensation capacitors and
+settles through the fitted loop, while the DAC's share of the offset follows its line's charge.
+The wake-up ends when OUT stays within 1 mV of its final value.
+
+| corner | IN+ | code -15 model / transistors | code 0 | code +15 |
+|---|---|---|---|---|
+| tt | VDD/2 | 0.475 / 0.455 us | 0.272 / 0.288 us | 0.477 / 0.448 us |
+| tt | 0.2 V | 0.573 / 0.566 us | 0.545 / 0.537 us | 0.527 / 0.522 us |
+| ss_cold | VDD/2 | 0.371 / 0.378 us | 0.305 / 0.308 us | 0.371 / 0.408 us |
+| ss_cold | 0.2 V | 0.617 / 0.604 us | 0.609 / 0.597 us | 0.602 / 0.591 us |
+| ff_hot | VDD/2 | 0.617 / 0.633 us | 0.244 / 0.225 us | 0.625 / 0.637 us |
+| ff_hot | 0.2 V | 0.561 / 0.556 us | 0.492 / 0.466 us | 0.464 / 0.444 us |
+
+The largest difference is 6.4 % at tt, 9.0 % at ss_cold and 8.3 % at ff_hot, against the 15 %
+that the model must hold.
+
+The model's offset step lies within 1 % of the trim_step bench's mean step at each corner
+(table above). Its gain error from the DC loop gain, 1 / (1 + A0), is 344, 277 and 757 ppm at
+VDD/2 (tt, ss_cold, ff_hot), which puts OUT 0.19, 0.11 and 0.89 mV above IN+ at 0.2 V from the
+load's pull towards VDD/2. The follower bench moves by +0.01, +0.04 and -0.29 mV from VDD/2 to
+0.2 V, because its systematic offset also changes as the tail moves from the n-pair to the
+p-pair, which the model does not include. The follower error limits in the table above come
+from the bench, not from the model.
+
+Input noise is an estimate from ngspice's .noise analysis of the whole buffer at VDD/2 in
+unity gain, referred to IN+ and including the bench's 1 kohm source. ngspice has no periodic
+noise analysis and its devices are silent in transient, so the controller's clocked logic
+(idle with lock high) adds nothing here. The density at 10 kHz is 66, 58 and 78 nV/rtHz at tt,
+ss_cold and ff_hot, flicker noise dominates below about 100 kHz, and the rms over 10 Hz to
+pi/2 times the UGB is 124, 105 and 140 uV.
+
+![input noise](noise.png)
+
+### Trim yield
+
+The model trims a population of 100,000 parts with the tester procedure's own decisions (the
+same code that drives the tester bench): each part's untrimmed offset is drawn from the trim
+bench's distribution, and each DAC bit's current from the unit mismatch of the drawn DAC. `make
+yield` runs the three sources and writes the table below.
+
+<!-- trim yield: written by make yield (model/population.py) -->
+<!-- end of trim yield -->
+
+![trim yield](trim_yield.png)
+
+## Curves
+
+The offset against the trim code at the three corners and the wake-up at tt come from the CI
+run of 91cb208, extracted core (`make plots` draws them from that run's files).
+
+![offset against code](trim_transfer.png) ![wake-up](wakeup.png)
+
+The loop gain and the follower error were drawn from `signoff sim` runs of the loop bench (tt,
+IN+ at VDD/2) and the follower bench (three corners) on the tree of 91cb208, extracted core,
+with only the lines that write the benches' raw files added. Their printed figures equal the CI
+run's to the last digit (9.05393 MHz, 63.0721 deg and 69.2628 dB, follower error 0.706317,
+0.465183 and 1.73143 mV).
+
+![loop gain](loop.png) ![follower error](follower.png)
+
+At VDD/2 the follower error equals the buffer's systematic offset, the offset at code 0 with no
+mismatch (-0.27, -0.18 and -0.83 mV at tt, ss_cold and ff_hot from the trim_step bench's printed
+figures), which the trim removes together with the random part. Towards the ends of the range
+the error grows, most at the upper end, where the loop gain is lowest. The follower bench's ramp
+passes every input level in both directions, so each corner draws two close traces.
+
+## Not yet met
+
+These points are open, and the sign-off run lists them. The crossing figures come from one run
+of each block's shortest bench outside CI, at the crossings of process, supply, temperature and
+passives that the operating conditions allow (commit eb58c1b, extracted core).
+
+- **Trimmed offset drift.** The worst of the 40 seeds drifts 4.77 uV/C from 0 to 70 C, and 19
+  of the 40 exceed the 2 uV/C stretch target. The trim step grows with temperature, so a large
+  correction drifts with it. A DAC reference with a negative temperature coefficient would
+  cancel this and is not built.
+- **DC loop gain.** The targets of 80 dB at VDD/2 and 55 dB at 0.15 V from a rail are missed
+  (62.4 dB at ff_hot at VDD/2, 45.4 dB at ff_hot at VDD-0.15 V, and 43.9 dB at the crossing
+  of fast NMOS with slow PMOS, 1.71 V and 85 C). The cascodes' intrinsic gain and the output
+  device in triode near the upper rail set it. Gain-boosted cascodes were not tried.
+- **Offset spread on the extracted core.** The untrimmed sigma of the 40 seeds reads 16.8 %
+  higher on the extracted core than on the schematic (800.4 uV in the CI run against 685.1 uV
+  from the trim bench on the schematic), over the 15 % that the drawn core is held to. Over 120
+  seeds (commit e7d8b99) the difference is 5.3 %, which points to sampling, but the bound is not
+  met as written.
+- **Phase margin at slow process, 1.71 V and -40 C with resistors and capacitors low.** It reads
+  52.3 deg at VDD/2 and 53.3 deg at IN+ 0.65 V against 55 deg (63.0 deg at ss_cold). A
+  nulling resistor that tracks the output devices is not built.
+- **Follower error at fast NMOS with slow PMOS, 1.71 V and 85 C.** It reads 4.42 mV against
+  3 mV, with 44 dB of loop gain at both ends of the range. At the same crossing the start-up
+  bench ends with OUT at 0.1966 V for IN+ at 0.2 V and fails its own check.
+- **Disabled current at the same crossing.** It reads 2.33 uA against the 1 uA stretch target
+  and is not yet broken down by block.
