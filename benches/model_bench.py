@@ -112,6 +112,8 @@ def input_params(run, key, vin, cc):
     vos = {"0": 0.0,
            "15": (need(dc, "sum_na_p15", tag) - s0) / g,
            "-15": (need(dc, "sum_na_m15", tag) - s0) / g}
+    # the DAC's unit current and the pairs' gm as the summing stage's output sees them (nA, nA/V)
+    i_lsb = (need(dc, "sum_na_p15", tag) - need(dc, "sum_na_m15", tag)) / 30
 
     lines = {}
     for c in CODES:
@@ -141,7 +143,7 @@ def input_params(run, key, vin, cc):
          "t_p": sika.turn_on(t, lines[0]["itail_p"], T_EN),
          "tail_n": tails["itail_n"].tolist(), "tail_p": tails["itail_p"].tolist(),
          "f_c": f_c, "pm": need(lp, "pm_deg", tag), "loop": {"k": k, "wz": wz, "wp": wp, "p2": p2},
-         "a0": 10 ** (need(lp, "dc_loop_gain_db", tag) / 20)}
+         "a0": 10 ** (need(lp, "dc_loop_gain_db", tag) / 20), "step": sika.step(i_lsb, g)}
     return q, need(dc, "cc_ff", tag.replace("loop", "dc")) * 1e-15
 
 
@@ -166,7 +168,7 @@ def main():
             p[key], p["c_comp"] = input_params(run, key, vdd / 2 if vin is None else vin, cc_drawn)
         # the n-pair slews OUT down to its floor before the p-pair has its tail
         p["low"]["tail_n"] = np.interp(p["low"]["dac_t"], p["mid"]["dac_t"], p["mid"]["tail_n"]).tolist()
-        p["step"] = (p["mid"]["vos"]["15"] - p["mid"]["vos"]["-15"]) / 30
+        p["step"] = p["mid"]["step"]
         run.deck("lines", "benches/model_lines.sp")
         ln = run.raw("model_lines.raw")
         p["t_bias"] = max(sika.line_ready(ln["time"], ln[v], T_EN) for v in LINES)

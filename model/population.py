@@ -77,7 +77,7 @@ def write_section(datasheet, text):
     path.write_text(head + BEGIN + "\n" + text.rstrip("\n") + "\n" + END + tail)
 
 
-def plot(trimmed, path, run):
+def plot(trimmed, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -88,10 +88,9 @@ def plot(trimmed, path, run):
     ax.axvline(250, color="k", lw=0.8, ls="--")
     ax.set_xlabel("trimmed |Vos| (uV)")
     ax.set_ylabel(f"parts of {len(next(iter(trimmed.values())))}")
-    ax.set_title("Trimmed offset, model population", fontsize=9)
+    ax.set_title("trimmed offset of the model's population (make yield), extracted core", fontsize=8)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
-    fig.text(0.01, 0.01, run, fontsize=5)
     fig.tight_layout()
     fig.savefig(path, dpi=100)
 
@@ -125,12 +124,17 @@ def main(argv=None):
              f"{sigma * 1e6:.1f} uV from the trim bench's 40 seeds at tt, DAC unit sigma {units * 100:.2f} % "
              f"from {len(logs)} seeds of the dac_units study at tt, the step from the model bench at each "
              "corner, codes found by the tester procedure's own decisions.", "",
-             "| corner | model step | parts within 250 uV |", "|---|---|---|"]
-    lines += [f"| {c} | {s * 1e6:.1f} uV | {y * 100:.3f} % |" for c, s, y in rows]
+             "| corner | model step | within 250 uV | rejected (beyond the range) | largest trimmed \\|Vos\\| |",
+             "|---|---|---|---|---|"]
+    for c, s, y in rows:
+        x = trimmed[c]
+        ok = x[np.isfinite(x)]
+        lines.append(f"| {c} | {s * 1e6:.1f} uV | {int(np.sum(x <= sika.TRIM_LIMIT))} of {len(x)} ({y * 100:.3f} %) "
+                     f"| {int(np.sum(~np.isfinite(x)))} | {ok.max() * 1e6:.1f} uV |")
     text = "\n".join(lines)
     print(text)
     if a.plot:
-        plot(trimmed, a.plot, a.run)
+        plot(trimmed, a.plot)
     if a.datasheet:
         try:
             write_section(a.datasheet, text)
