@@ -45,7 +45,9 @@ build/xschem/%.spice: xschem/%.sch
 
 -include mk/*.mk
 
-# README plots from the last signoff run (needs matplotlib, in requirements.txt).
+# README and datasheet plots from the last signoff run (needs matplotlib, in requirements.txt),
+# and the tester's timing diagram from the tester bench's own waveforms.
 .PHONY: plots
 plots:
 	python3 doc/plots.py
+	python3 doc/timing.py

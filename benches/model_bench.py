@@ -135,7 +135,7 @@ def input_params(run, key, vin, cc):
     os.replace(run.dir / "loop.raw", run.dir / f"{tag}.raw")
     if not low and need(lp, "noise_op_diff_mv", tag) > 1.0:
         raise ModelBenchError(f"{tag}: the noise analysis's operating point moved {lp['noise_op_diff_mv']} mV")
-    tr = {k: v for k, v in read_raw(run.dir / f"{tag}.raw").items()}
+    tr = read_raw(run.dir / f"{tag}.raw")
     f_c = need(lp, "ugb_mhz", tag) * 1e6
     k, wz, wp, p2 = sika.fit_loop(tr["frequency"], tr["t_"], f_c)
     q = {"vin": float(vin), "vos": vos, "floor": need(dc, "floor_v", tag.replace("loop", "dc")),

@@ -1,4 +1,4 @@
-"""Plumbing shared by the command benches that run ngspice themselves (float, trim, tester).
+"""Plumbing shared by the command benches that run ngspice themselves (float, trim, tester, model).
 
 kit_include(netlist_text): the line that includes the kit's own sky130_fd_sc_hd transistor
     netlists, or "" where the netlist already holds them. signoff adds the controller's cells

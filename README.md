@@ -24,6 +24,10 @@ cannot be reached.
  in use and in every bench: OUT --[fb_gate]-- INN; load 10 kohm to VDD/2 and 20 pF ----+
 ```
 
+The datasheet, doc/datasheet.md, is written for a designer who puts the buffer on a chip: pins,
+operating conditions, electrical characteristics, the tester procedure with its timing, power-down
+timing, the Python model with its trim yield, and what is not yet met.
+
 ## Results
 
 The figures below come from one CI run (`.ci/run` on a clean clone, empty HOME), named just
@@ -34,9 +38,10 @@ core". The fb_gate and Schmitt benches are on the schematic. Where a row is judg
 inputs or codes, "at tt" is the worst of them at tt and the worst column names the corner and
 input.
 
-CI run of 40cad77 (2026-12-25, 16:56 to 17:16 UTC): `.ci/run` green in 19.8 min, 334 tests
-passed; signoff/sika_rail.toml ends SIGNOFF OPEN (35 of 36 spec items met, model_wakeup open
-as not built; both planted faults caught); input_stage.toml and trim_dac.toml end SIGNOFF PASS.
+CI run of c84c614 (2026-12-25, 20:02 to 20:30 UTC): `.ci/run` green in 28.3 min, 354 tests
+passed; signoff/sika_rail.toml ends SIGNOFF PASS (37 of 37 spec items, the three planted faults
+of the buffer caught); input_stage.toml and trim_dac.toml end SIGNOFF PASS. The stretch rows
+are printed and gate nothing; those missed stand in signoff/pending.
 
 | row | limit | at tt | worst (corner, input) | netlist | bench |
 |---|---|---|---|---|---|
@@ -56,7 +61,7 @@ as not built; both planted faults caught); input_stage.toml and trim_dac.toml en
 | lockout | 0 changes | 0 | 0 at every corner | extracted core | lockout |
 | function_tt (tester procedure, 2 seeds) | <= 250 uV | 4.1 uV | tt only | extracted core | tester |
 | function (every corner) | <= 250 uV | 4.1 uV | 143.0 uV ff_hot, seed 2 | extracted core | tester |
-| model_wakeup | <= 15 % | not built (pending) | | | model |
+| model_wakeup (model against transistors, six cases a corner) | <= 15 % | 6.4 % | 9.0 % ss_cold (VDD/2, code +15) | model, extracted core | model |
 | logic_bench / logic_reset | 0 / 0 | 0 / 0 | | RTL (Icarus) | logic |
 | flow_violations / setup / hold slack | 0 / >= 0 / >= 0 ns | 0 / 18.04 / 0.29 ns | slow and fast Liberty | gates | flow |
 
@@ -68,13 +73,16 @@ and 0.65 V (the pairs' handover) phase margin at least 66.9 deg and UGB at least
 code-shift entries of +15, -15 and -10 at 10 MHz with no code error and steps of 277.5 to
 278.1 uV at tt (248.6 to 319.1 uV over the corners); start-up ends with OUT at 0.1989 to
 0.1999 V and never above VDD; feedback gate at most 0.85 kohm and 41 fF; Schmitt delay at most
-3.2 ns. The stretch rows dc_loop_gain_mid and dc_loop_gain_ends read 62.4 to 71.2 dB at VDD/2
+3.2 ns; the DAC line with code +15 within 1 mV after 0.35 to 0.60 us (limit 0.7 us, dac_line
+bench). The stretch rows dc_loop_gain_mid and dc_loop_gain_ends read 62.4 to 71.2 dB at VDD/2
 and 45.4 to 75.1 dB at 0.15 V and VDD-0.15 V, against 80 and 55 dB (the design notes have
-the three attempts). Both planted faults of the buffer (an EN-low pull-down cut in the drawn
-input stage and its schematic, a wrong ENTER key in the controller) were caught.
+the three attempts). The three planted faults of the buffer (an EN-low pull-down cut in the
+drawn input stage and its schematic, the bias's start-up path to the DAC line cut by a
+mistyped label, a wrong ENTER key in the controller) were caught.
 
 The drawn blocks have their own configurations, both ending SIGNOFF PASS in the same run (DRC
-clean, LVS match, extracted):
+clean, LVS match, extracted; the input stage's planted layout fault, two drains swapped, caught
+by LVS):
 
 | block | rows | figures | area |
 |---|---|---|---|
@@ -102,7 +110,7 @@ Runs outside CI, each recorded where it is described:
 ![input stage layout](doc/input_stage_layout.png) ![trim DAC layout](doc/trim_dac_layout.png)
 
 The wake-up plot (tt) and the offset against code (tt, ss_cold, ff_hot) are drawn by `make plots`
-from the signoff run of 0559999, whose circuit and benches are those of the run above.
+from the CI run above; the datasheet has the other curves.
 
 What is not met, not built or not yet run stands in `signoff/pending`, which CI prints.
 
@@ -126,6 +134,7 @@ every failure is on the pending list).
     make crossings    # each block's shortest bench at nine crossings, into doc/crossings.md
     make offset-terms # the offset sensitivity study at three corners (design notes, DR-10)
     make trim-corners # the trim of ten seeds at ss_cold and ff_hot (design notes)
+    make yield        # the model's trim yield of 100,000 parts at three corners, into the datasheet
 
 While designing, run one bench at one corner with
 `signoff sim signoff/sika_rail.toml BENCH --corner tt`.
@@ -141,11 +150,14 @@ While designing, run one bench at one corner with
 - `rtl/tm_ctrl.sv`, `synth/`, `tb/`, `flow/`: the test-mode controller, its synthesis to
   SPICE, its benches and its flow (doc/logic.md).
 - `benches/`: ngspice decks and command benches, one for each bench of the configurations.
+- `model/`: the Python model of the buffer (model/sika.py, one function a quantity) and its
+  trim-yield run (population.py); the model bench (benches/model_bench.py) takes its
+  parameters from block runs at the corner and compares its wake-up with the transistors'.
 - `sika_meas/`: the measurement code (raw files, settling, offsets, trim codes, the tester
   procedure's decisions), with tests in `tests/` (doc/measurement.md).
 - `signoff/`: the locked specification rows (copied, not edited), the project's
   configurations (the buffer, and one for each drawn block) and the pending list.
 - `crossings/`, `studies/`: configurations for runs outside CI (the crossings, the offset
   study, the trim at the corners).
-- `doc/`: design notes (each design failure with its cause and fix), the review table, the
+- `doc/`: the datasheet (doc/datasheet.md), design notes (each design failure with its cause and fix), the review table, the
   blocks as built, the crossings run, the controller and the measurement code.

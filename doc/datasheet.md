@@ -79,7 +79,7 @@ low).
 
 ## Electrical characteristics
 
-Every figure in this section comes from the CI run of 91cb208 (2026-12-25) on the extracted
+Every figure in this section comes from the CI run of c84c614 (2026-12-25) on the extracted
 core, unless its row says schematic. The extracted core is the drawn input stage and trim DAC
 extracted from their layout with their wiring capacitance, the other leaf cells as schematics
 with estimated wire loads, and the controller as the kit's standard-cell transistor netlists.
@@ -108,6 +108,7 @@ several. A dash means that the bench does not run there.
 | phase margin | ss_cold, IN+ at 0.45, 0.55 and 0.65 V (the pairs' handover) | 66.9 | - | 71.9 | deg | 55 | extracted core, loop (ss_cold) |
 | DC loop gain | IN+ at VDD/2 | 62.4 (ff_hot) | 69.3 | 71.2 (ss_cold) | dB | 80 (stretch, missed) | extracted core, loop |
 | DC loop gain | IN+ at 0.15 V and VDD-0.15 V | 45.4 (ff_hot, VDD-0.15 V) | 51.6 | 75.1 (ss_cold, 0.15 V) | dB | 55 (stretch, missed) | extracted core, loop |
+| input noise density, estimate | IN+ at VDD/2, 10 kHz, .noise of the whole buffer in unity gain, with the bench's 1 kohm source | 57.5 (ss_cold) | 66.3 | 78.4 (ff_hot) | nV/rtHz | | extracted core, model |
 | wake-up time | EN rising to OUT within 1 mV of final, codes -15, 0 and +15, IN+ at VDD/2 and 0.2 V | 0.225 | 0.566 | 0.637 (ff_hot, VDD/2, +15) | us | 2 | extracted core, wakeup |
 | start-up time | VDD, bias supply and EN ramped together over 10 us, IN+ at 0.2 V, OUT within 1 mV of final after VDD is up | 0.008 | 0.012 | 0.012 | us | 2 | extracted core, startup |
 | feedback gate on-resistance | largest over 0.15 V to VDD-0.15 V | 0.32 (ff_hot) | 0.41 | 0.85 (ss_cold) | kohm | 2 | schematic, fb_gate |
@@ -129,7 +130,7 @@ pins read code 0 while it works. It measures the offset, shifts a code in throug
 measures again, and from the two readings computes the code to burn. Every pass of the
 procedure starts from EN low. The controller holds a shifted code until EN falls, and an aborted
 shift would leave it waiting for code bits, so EN low is the one clean starting point. The
-figures in this section come from the CI run of 91cb208, extracted core.
+figures in this section come from the CI run of c84c614, extracted core.
 
 ### Entering test mode and shifting a code
 
@@ -239,7 +240,7 @@ been run as a bench of its own.
 
 The wake-up time runs from EN rising to OUT's last entry within 1 mV of its final value. The
 wakeup bench starts from the EN-low state with the code on the pins and lock high (CI run of
-91cb208, extracted core).
+c84c614, extracted core).
 
 | corner | IN+ | code -15 | code 0 | code +15 |
 |---|---|---|---|---|
@@ -262,7 +263,7 @@ settling and noise. Each quantity is one function with the symbols of the design
 parameters come from short block runs at the corner, which the model bench makes itself
 through the same kit models and netlists as the other benches, and the bench then runs the
 whole buffer's wake-up at that corner and compares the two. The model's figures below come
-from the model bench at tt, ss_cold and ff_hot on the extracted core (signoff sim of the model bench on the tree of the commit that added the model, 2026-12-25).
+from the model bench at tt, ss_cold and ff_hot in the CI run of c84c614, extracted core.
 
 | parameter | block run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -333,17 +334,11 @@ Trim yield on the model, 100000 parts a corner (the model, trim and dac_units ru
 
 ## Curves
 
-The offset against the trim code at the three corners and the wake-up at tt come from the CI
-run of 91cb208, extracted core (`make plots` draws them from that run's files).
+The curves come from the CI run of c84c614, extracted core (`make plots` draws them from that
+run's files): the offset against the trim code at the three corners, the wake-up at tt, the
+loop gain at tt with IN+ at VDD/2 and the follower error at the three corners.
 
 ![offset against code](trim_transfer.png) ![wake-up](wakeup.png)
-
-The loop gain and the follower error were drawn from `signoff sim` runs of the loop bench (tt,
-IN+ at VDD/2) and the follower bench (three corners) on the tree of 91cb208, extracted core,
-with only the lines that write the benches' raw files added. Their printed figures equal the CI
-run's to the last digit (9.05393 MHz, 63.0721 deg and 69.2628 dB, follower error 0.706317,
-0.465183 and 1.73143 mV).
-
 ![loop gain](loop.png) ![follower error](follower.png)
 
 At VDD/2 the follower error equals the buffer's systematic offset, the offset at code 0 with no

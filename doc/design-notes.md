@@ -19,6 +19,10 @@ moved between blocks, the entry says so.
   (commit 343751e), on 8 cores.
 - Whole-circuit transients cost about 1.2 CPU-s per microsecond of simulated time for one
   buffer with its controller (supply bench: 20 us in 23 s at tt).
+- The model bench: 4 min 45 s at tt alone (`signoff sim ... model --corner tt`), most of it
+  the whole buffer's two wake-up runs and the two loop runs; the block runs take about 45 s.
+  With it the CI run of c84c614 took 28.3 min wall and 195 CPU-min (the spec rows 1555 s),
+  against 19.8 to 24.2 min before, close to the 30 min that CI aims at.
 
 ## Signal path
 
@@ -310,7 +314,10 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
   1.8 us (dac_line block runs: 1.76 to 1.77 us at the three corners), well inside the 8 us
   seeding transients, so every operating point still agrees with its transient. The cut is
   planted as bias_precharge_cut (a mistyped drain label) and the dac_line row catches it. The
-  transistors' wake-up was not run with the cut.
+  model bench at tt on a copy with the cut (2026-12-25, tree of c84c614) moves the model's
+  line_us from 0.457 to 1.77 us, and its wake-up at codes +15 and -15 to 1.745 to 1.781 us
+  against the transistors' 1.753 to 1.786 us (within 0.5 %). Those stay under the wake-up
+  row's 2 us at tt, so the wakeup row alone would not catch the cut there.
 
 ## Offset contributions (design review DR-10)
 
