@@ -295,8 +295,9 @@ The wake-up ends when OUT stays within 1 mV of its final value.
 The largest difference is 6.4 % at tt, 9.0 % at ss_cold and 8.3 % at ff_hot, against the 15 %
 that the model must hold.
 
-The model's offset step lies within 1 % of the trim_step bench's mean step at each corner
-(table above). Its gain error from the DC loop gain, 1 / (1 + A0), is 344, 277 and 757 ppm at
+The model's offset step is 0.8 % below the trim_step bench's mean step at each corner (277.7,
+247.0 and 316.2 uV at tt, ss_cold and ff_hot). Its block run holds the output stage's inputs
+at fixed levels, and the difference has not been traced further. Its gain error from the DC loop gain, 1 / (1 + A0), is 344, 277 and 757 ppm at
 VDD/2 (tt, ss_cold, ff_hot), which puts OUT 0.19, 0.11 and 0.89 mV above IN+ at 0.2 V from the
 load's pull towards VDD/2. The follower bench moves by +0.01, +0.04 and -0.29 mV from VDD/2 to
 0.2 V, because its systematic offset also changes as the tail moves from the n-pair to the
