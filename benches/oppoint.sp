@@ -61,6 +61,10 @@ let m_ = min(m_, abs(@m.xb.xdut.xout.xmsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@
 let m_ = min(m_, abs(@m.xb.xdut.xout.xmsn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xb.xdut.xout.xmsn.msky130_fd_pr__pfet_01v8[vdsat]))
 let ab_margin_mv = 1000 * m_
 echo ab_margin_mv = $&ab_margin_mv
+* output pole gm_out / CL into the rated 20 pF, against the loop bench's UGB (budget 2 x)
+let gmo_ = @m.xb.xdut.xout.xmpo.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xb.xdut.xout.xmno.msky130_fd_pr__nfet_01v8_lvt[gm]
+let out_pole_mhz = gmo_ / (2 * pi * 20e-12) / 1e6
+echo out_pole_mhz = $&out_pole_mhz
 
 * PMOS cascode currents at codes 0, +15, -15 (DR-1)
 let c0_ = min(abs(@m.xb.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]), abs(@m.xb.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id]))
@@ -77,5 +81,37 @@ op
 let cn_ = min(abs(@m.xb.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]), abs(@m.xb.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id]))
 let cas_fs_ratio = min(op2.cp_, cn_) / op1.c0_
 echo cas_fs_ratio = $&cas_fs_ratio
+* headroom of the cascodes, the summing mirror and MNO at both input ends, code 0
+alter vts dc = 0
+alter vm3 dc = 0
+alter vm2 dc = 0
+alter vm1 dc = 0
+alter vm0 dc = 0
+let e_ = v(vdd) - 0.15
+set top_ = "$&e_"
+* each op makes a new plot, so the running minima are carried as variables
+set hc_ = 10
+set hm_ = 10
+set ho_ = 10
+foreach vi 0.15 $top_
+  alter vin dc = $vi
+  op
+  let c_ = min($hc_, abs(@m.xb.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  let c_ = min(c_, abs(@m.xb.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  let m_ = min($hm_, @m.xb.xdut.xsum.xmm1.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xdut.xsum.xmm1.msky130_fd_pr__nfet_01v8[vdsat])
+  let m_ = min(m_, @m.xb.xdut.xsum.xmm2.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xdut.xsum.xmm2.msky130_fd_pr__nfet_01v8[vdsat])
+  let o_ = min($ho_, @m.xb.xdut.xout.xmno.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xb.xdut.xout.xmno.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  set hc_ = "$&c_"
+  set hm_ = "$&m_"
+  set ho_ = "$&o_"
+end
+let cascode_mv = 1000 * $hc_
+let mirror_mv = 1000 * $hm_
+let mno_mv = 1000 * $ho_
+let headroom_mv = min(min(cascode_mv, mirror_mv), mno_mv)
+echo cascode_mv = $&cascode_mv
+echo mirror_mv = $&mirror_mv
+echo mno_mv = $&mno_mv
+echo headroom_mv = $&headroom_mv
 .endc
 .end

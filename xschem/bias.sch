@@ -22,7 +22,7 @@ C {opin.sym} 300 -110 0 0 {name=p12 lab=IDAC}
 C {opin.sym} 450 -200 0 0 {name=p13 lab=RDY}
 
 T {EN buffer: two inverters, minimum L; EN_I drives about 20 small gates.} 0 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MI1P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MI1P L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l1 lab=VDD}
 N 120 70 120 100 {}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=EN}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 120 190 0 1 {name=l4 lab=ENB}
 C {lab_pin.sym} 80 220 0 0 {name=l5 lab=EN}
 N 120 220 120 250 {}
 C {lab_pin.sym} 120 250 0 1 {name=l6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MI2P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MI2P L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l7 lab=VDD}
 N 320 70 320 100 {}
 C {lab_pin.sym} 280 100 0 0 {name=l8 lab=ENB}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 120 690 0 1 {name=l49 lab=VDD}
 N 120 690 120 720 {}
 C {lab_pin.sym} 80 720 0 0 {name=l50 lab=PB}
 C {lab_pin.sym} 120 750 0 1 {name=l51 lab=NCAS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 840 0 0 {name=MND L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 840 0 0 {name=MND L=5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 810 0 1 {name=l52 lab=NCAS}
 C {lab_pin.sym} 80 840 0 0 {name=l53 lab=NCAS}
 N 120 840 120 870 {}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 1020 1150 0 1 {name=l92 lab=RCB}
 C {lab_pin.sym} 980 1180 0 0 {name=l93 lab=RC}
 N 1020 1180 1020 1210 {}
 C {lab_pin.sym} 1020 1210 0 1 {name=l94 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1040 0 0 {name=MR2P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1040 0 0 {name=MR2P L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1010 0 1 {name=l95 lab=VDD}
 N 1220 1010 1220 1040 {}
 C {lab_pin.sym} 1180 1040 0 0 {name=l96 lab=RCB}

@@ -25,18 +25,18 @@ C {ipin.sym} 300 -110 0 0 {name=p12 lab=EN_I}
 C {ipin.sym} 450 -200 0 0 {name=p13 lab=ENB}
 T {MPO: pfet_01v8_lvt W=48 L=0.5 and MNO: nfet_01v8_lvt W=60 L=0.5, Iq 63 / 86 / 106 uA at ss_cold / tt / ff_hot (budget 90 uA); L=0.5 for gain into 10 kohm,
 widths for about 1.5 mA into the load and the 20 pF at the rails, and an output pole (gm_out/CL) near 3 x UGB.} 0 40 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=MPO L=0.5 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 170 0 1 {name=l1 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=MPO L=0.5 W=60 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 170 0 1 {name=l1 lab=SPO}
 C {lab_pin.sym} 80 200 0 0 {name=l2 lab=GP}
 C {lab_pin.sym} 120 230 0 1 {name=l3 lab=OUT}
-N 120 170 120 200 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 350 200 0 0 {name=MNO L=0.5 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 200 0 1 {name=l101 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 350 200 0 0 {name=MNO L=0.5 W=90 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 370 170 0 1 {name=l4 lab=OUT}
 C {lab_pin.sym} 330 200 0 0 {name=l5 lab=GN}
 C {lab_pin.sym} 370 230 0 1 {name=l6 lab=VSS}
 N 370 230 370 200 {}
 T {Floating pair MFP (pfet_01v8_lvt W=4 L=0.5, bulk on its source GP) and MFN (nfet_01v8_lvt W=2 L=0.5): 1/12 and 1/30 of the output devices.} 0 320 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 480 0 0 {name=MFP L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 480 0 0 {name=MFP L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 450 0 1 {name=l7 lab=GP}
 C {lab_pin.sym} 80 480 0 0 {name=l8 lab=VFP}
 C {lab_pin.sym} 120 510 0 1 {name=l9 lab=GN}
@@ -49,22 +49,22 @@ C {lab_pin.sym} 370 480 0 1 {name=l13 lab=VSS}
 T {PMOS stack DP1/DP2: pfet_01v8_lvt W=4 L=0.5 diodes (DP2 bulk on VP1) on MSP, nfet W=6 L=2 from NB (about 4 uA).
 NMOS stack DN1 (W=3.3 L=0.5) / DN2 (W=2 L=0.5) nfet_01v8_lvt diodes on MSN, pfet W=4 L=2 from PB (about 4 uA).
 Each stack plus one VDSAT stays 0.1 V under 1.71 V at ss_cold.} 0 600 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 760 0 0 {name=DP1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 730 0 1 {name=l14 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 760 0 0 {name=DP1 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 730 0 1 {name=l14 lab=SP1}
 C {lab_pin.sym} 80 760 0 0 {name=l15 lab=VP1}
 C {lab_pin.sym} 120 790 0 1 {name=l16 lab=VP1}
-N 120 730 120 760 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 760 0 0 {name=DP2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 760 0 1 {name=l102 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 760 0 0 {name=DP2 L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 370 730 0 1 {name=l17 lab=VP1}
 C {lab_pin.sym} 330 760 0 0 {name=l18 lab=VFP}
 C {lab_pin.sym} 370 790 0 1 {name=l19 lab=VFP}
 N 370 730 370 760 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 760 0 0 {name=MSP L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 760 0 0 {name=MSP L=2 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 730 0 1 {name=l20 lab=VFP}
 C {lab_pin.sym} 580 760 0 0 {name=l21 lab=NB}
 C {lab_pin.sym} 620 790 0 1 {name=l22 lab=VSS}
 N 620 790 620 760 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 850 760 0 0 {name=DN1 L=0.5 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 850 760 0 0 {name=DN1 L=0.5 W=4.95 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 870 730 0 1 {name=l23 lab=VN1}
 C {lab_pin.sym} 830 760 0 0 {name=l24 lab=VN1}
 C {lab_pin.sym} 870 790 0 1 {name=l25 lab=VSS}
@@ -74,25 +74,25 @@ C {lab_pin.sym} 1120 730 0 1 {name=l26 lab=VFN}
 C {lab_pin.sym} 1080 760 0 0 {name=l27 lab=VFN}
 C {lab_pin.sym} 1120 790 0 1 {name=l28 lab=VN1}
 C {lab_pin.sym} 1120 760 0 1 {name=l29 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 760 0 0 {name=MSN L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 760 0 0 {name=MSN L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 730 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 1330 760 0 0 {name=l31 lab=PB}
 C {lab_pin.sym} 1370 790 0 1 {name=l32 lab=VFN}
 N 1370 730 1370 760 {}
 T {Miller: CMP/CMN cap_mim_m3_1 24 x 24 um (about 1.2 pF each) from OUT to the zero-nulling resistors RZP/RZN
 (res_high_po W=2 L=70, about 11 kohm: the zero moves into the left half plane and buys back the phase of the cascodes' pole).} 0 880 0 0 0.22 0.22 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1040 0 0 {name=RZP W=2 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 1040 0 0 {name=RZP W=2 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 1010 0 1 {name=l33 lab=CCP}
 C {lab_pin.sym} 80 1040 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 100 1070 0 1 {name=l35 lab=CZP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 1040 0 0 {name=CMP model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 1040 0 0 {name=CMP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 350 1010 0 1 {name=l36 lab=CZP}
 C {lab_pin.sym} 350 1070 0 1 {name=l37 lab=OUT}
-C {sky130_fd_pr/res_high_po.sym} 600 1040 0 0 {name=RZN W=2 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1040 0 0 {name=RZN W=2 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1010 0 1 {name=l38 lab=CCN}
 C {lab_pin.sym} 580 1040 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 600 1070 0 1 {name=l40 lab=CZN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 1040 0 0 {name=CMN model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 1040 0 0 {name=CMN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 850 1010 0 1 {name=l41 lab=CZN}
 C {lab_pin.sym} 850 1070 0 1 {name=l42 lab=OUT}
 T {Power-down: minimum switches 0.42/0.15 on VFP, VP1 (to VDD) and VFN, VN1 (to VSS).} 0 1160 0 0 0.22 0.22 {}
@@ -129,3 +129,23 @@ C {lab_pin.sym} 1350 170 0 1 {name=l60 lab=VSS}
 C {capa.sym} 1450 140 0 0 {name=CW4 m=1 value=2f}
 C {lab_pin.sym} 1450 110 0 1 {name=l61 lab=CZN}
 C {lab_pin.sym} 1450 170 0 1 {name=l62 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1580 0 0 {name=HPO L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1550 0 1 {name=l110 lab=VDD}
+C {lab_pin.sym} 80 1580 0 0 {name=l111 lab=ENB}
+C {lab_pin.sym} 120 1610 0 1 {name=l112 lab=SPO}
+C {lab_pin.sym} 120 1580 0 1 {name=l113 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 350 1580 0 0 {name=HPS L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 370 1550 0 1 {name=l120 lab=VDD}
+C {lab_pin.sym} 330 1580 0 0 {name=l121 lab=ENB}
+C {lab_pin.sym} 370 1610 0 1 {name=l122 lab=SP1}
+C {lab_pin.sym} 370 1580 0 1 {name=l123 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1580 0 0 {name=MPD3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1550 0 1 {name=l130 lab=SPO}
+C {lab_pin.sym} 580 1580 0 0 {name=l131 lab=ENB}
+C {lab_pin.sym} 620 1610 0 1 {name=l132 lab=VSS}
+C {lab_pin.sym} 620 1580 0 1 {name=l133 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 850 1580 0 0 {name=MPU3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 870 1550 0 1 {name=l140 lab=VDD}
+C {lab_pin.sym} 830 1580 0 0 {name=l141 lab=EN_I}
+C {lab_pin.sym} 870 1610 0 1 {name=l142 lab=SP1}
+C {lab_pin.sym} 870 1580 0 1 {name=l143 lab=VDD}
