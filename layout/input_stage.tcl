@@ -5,8 +5,7 @@ set npair  {w 10 l 2 nf 4}
 set ndummy {w 10 l 2 nf 2}
 set ppair  {w 20 l 0.25 nf 3}
 set pdummy {w 20 l 0.25 nf 1}
-set load   {w 2.85 l 37}   ;# nseg segments of l in series per load
-set nseg   2
+set load   {w 2.85 l 37}   ;# two segments of l in series per load
 set tail   {w 8 l 2 nf 2}
 set mirror1 {w 3.5 l 1 nf 2}
 set mirror {w 5 l 1 nf 2}
@@ -31,16 +30,20 @@ proc v2 {x y} {
     r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# vertical metal 3 of each net: x, and the y of every via2 on it
+# vertical metal 3 of each net: x, and the y of every via2 on it. The p-pair sits above the
+# n-pair's centre with INP, INN and XN1, XN2 mirrored about x = 0; the loads' outputs XP1, XP2
+# come down on their left, the mirror and tail nets in a channel on their right.
 array set vx {
-    INP -40.5 VSW -42 CSN -43.5 NB -45 ENB -46.5 VSS -48
-    INN 40.5 PM 42 CSP 43.5 EN_I 45 VDD 46.5
-    XN1 3 XN2 -3
+    VSW 0 INP -1.5 INN 1.5 XN1 -4.5 XN2 4.5
+    CSP 11.5 PM 12.5 CSN 13.5 VSS 14.5 VDD 15.5
 }
-# the loads' outputs come down from the free ends of their last segments
+# loads' centre and pitch. XP1 and XP2 leave from the bottom pads of positions 1 and 3 and come
+# down in the gaps beside position 2, mirrored about the centre of the n-pair's left MSW units,
+# so both cross the same devices and stay clear of the units either side.
+set xl -24.0
 set rp 4.25
-set vx(XP1) [expr {($nseg - 1.5) * $rp}]
-set vx(XP2) [expr {-$vx(XP1)}]
+set vx(XP1) [expr {$xl - $rp}]
+set vx(XP2) $xl
 array set vy {}
 proc tovert {net y} {
     global vx vy
@@ -162,6 +165,7 @@ proc ring {kind x1 y1 x2 y2} {
 }
 
 # ---- n-pair, two rows of D S A B B A S D over D S B A A B S D (A = MN1, B = MN2, S = MSW)
+# INP and INN swap places between the rows, so each meets VSW's track once
 set gap 1.0
 set nrow(1) {D S A B B A S D}
 set nrow(2) {D S B A A B S D}
@@ -179,7 +183,9 @@ foreach row {1 2} {
     set yc $ny($row)
     set sd [dict create CSN [list [expr {$yc + 0.72 * $hn}] [expr {$yc - 0.72 * $hn}]] \
         XP1 [expr {$yc + 0.36 * $hn}] PM $yc XP2 [expr {$yc - 0.36 * $hn}]]
-    set gates [dict create INP [expr {$yc + $hn + 0.75}] INN [expr {$yc + $hn + 1.35}] \
+    set g1 [expr {$row == 1 ? "INP" : "INN"}]
+    set g2 [expr {$row == 1 ? "INN" : "INP"}]
+    set gates [dict create $g1 [expr {$yc + $hn + 0.75}] $g2 [expr {$yc + $hn + 1.35}] \
         VSW [expr {$yc + $hn + 1.95}]]
     set band [list 0 [expr {$yc + $hn + 2.3}]]
     set x $nx0
@@ -207,16 +213,17 @@ set nringbot [expr {$ny(2) - $hn - 1.6}]
 set nringtop [expr {$ny(1) + $hn + 3.5}]
 ring p $nring $nringbot [expr {-$nring}] $nringtop
 
-# ---- loads: D A B A B .. D segments (A = RL1, B = RL2), each load nseg segments in series by metal 2
+# ---- loads: D A B B A D segments (A = RL1, B = RL2), each load two segments joined at the top;
+# VDD and the outputs at the bottom, over the supply bar
 set h [expr {[dict get $load l] / 2.0}]
-set yr [expr {$nringtop + 3.0 + $h + 2.08}]
-set nres [expr {2 * $nseg + 2}]
-for {set p 0} {$p < $nres} {incr p} {
-    set xr($p) [expr {($p - ($nres - 1) / 2.0) * $rp}]
+set ybar [expr {$nringtop + 2.0}]
+set yr [expr {$ybar + $h + 2.7}]
+for {set p 0} {$p < 6} {incr p} {
+    set xr($p) [expr {$xl + ($p - 2.5) * $rp}]
     bx [expr {$xr($p) - 1.425}] [expr {$yr - $h - 2.08}] [expr {$xr($p) - 1.425}] [expr {$yr - $h - 2.08}]
     magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 R$p {*}$load guard 0
 }
-# pads span h - 0.03 to h + 2.02 from the centre; B's chain is A's mirror image
+# pads span h - 0.03 to h + 2.02 from the centre
 proc link {p q y} {
     global xr
     v1 $xr($p) $y
@@ -224,45 +231,41 @@ proc link {p q y} {
     r m2 [expr {min($xr($p), $xr($q)) - 0.16}] [expr {$y - 0.16}] \
         [expr {max($xr($p), $xr($q)) + 0.16}] [expr {$y + 0.16}]
 }
-set side -1
-for {set j 0} {$j < $nseg - 1} {incr j} {
-    set pa [expr {2 * $j + 1}]
-    set pb [expr {$nres - 1 - $pa}]
-    link $pa [expr {$pa + 2}] [expr {$yr + $side * ($h + 0.5)}]
-    link $pb [expr {$pb - 2}] [expr {$yr + $side * ($h + 1.5)}]
-    set side [expr {-$side}]
-}
-set pout [expr {2 * $nseg - 1}]
-set yout [expr {$yr + $side * ($h + 1.0)}]
+link 1 4 [expr {$yr + $h + 0.5}]
+link 2 3 [expr {$yr + $h + 1.5}]
 
-# supply bar over the top pads; dummies tied to it at both ends
-set ybar [expr {$yr + $h + 2.7}]
-set plast [expr {$nres - 1}]
-r m1 [expr {$xr(0) - 2.15}] [expr {$ybar - 0.2}] $vx(VDD) [expr {$ybar + 0.2}]
-foreach p [list 0 1 [expr {$plast - 1}] $plast] {
-    r m1 [expr {$xr($p) - 1.4}] [expr {$yr + $h + 1.9}] [expr {$xr($p) + 1.4}] $ybar
+# supply bar under the bottom pads of the first segments (RL1 at 4, RL2 at 2) and the dummies;
+# dummies' top pads down to it
+r m1 [expr {$xr(0) - 2.15}] [expr {$ybar - 0.2}] [expr {$xr(5) + 2.15}] [expr {$ybar + 0.2}]
+foreach p {0 2 4 5} {
+    r m1 [expr {$xr($p) - 1.4}] $ybar [expr {$xr($p) + 1.4}] [expr {$yr - $h - 1.9}]
 }
-foreach {p s} [list 0 -1 $plast 1] {
+foreach {p s} {0 -1 5 1} {
     set xo [expr {$xr($p) + $s * 2.0}]
-    r m1 [expr {$xo - 0.15}] [expr {$yr - $h - 2.0}] [expr {$xo + 0.15}] $ybar
-    r m1 [expr {min($xo, $xr($p)) - 0.15}] [expr {$yr - $h - 2.0}] [expr {max($xo, $xr($p)) + 0.15}] \
-        [expr {$yr - $h - 1.0}]
+    r m1 [expr {$xo - 0.15}] $ybar [expr {$xo + 0.15}] [expr {$yr + $h + 2.0}]
+    r m1 [expr {min($xo, $xr($p)) - 0.15}] [expr {$yr + $h + 1.0}] [expr {max($xo, $xr($p)) + 0.15}] \
+        [expr {$yr + $h + 2.0}]
 }
-v1 $vx(VDD) $ybar
-tovert VDD $ybar
+foreach p {0 2 4 5} { v1 $xr($p) $ybar }
+track VDD $ybar $xr(0) $xr(5)
 
-# outputs at the free ends of the last segments
-foreach net {XP1 XP2} {
-    v1 $vx($net) $yout
+# outputs from the bottom pads of the last segments, out to the gaps beside position 2
+set yout [expr {$yr - $h - 1.0}]
+foreach {net p} {XP1 1 XP2 3} {
+    v1 $xr($p) $yout
+    r m2 [expr {min($xr($p), $vx($net)) - 0.16}] [expr {$yout - 0.16}] \
+        [expr {max($xr($p), $vx($net)) + 0.16}] [expr {$yout + 0.16}]
     tovert $net $yout
 }
 
-# ---- p-pair, two rows of D A B B A D over D B A A B D (A = MP1, B = MP2), well on CSP
+# ---- p-pair, two rows of D A B B A D over D B A A B D (A = MP1, B = MP2), well on CSP; CSP's
+# tracks run out to the channel on the right
 set prow(1) {D A B B A D}
 set prow(2) {D B A A B D}
 set hp [expr {[dict get $ppair w] / 2.0}]
-set py(1) [expr {$nringbot - 2.5 - $hp - 3.1}]
-set py(2) [expr {$py(1) - 2 * $hp - 4.2}]
+set pbot [expr {$nringtop + 3.5}]
+set py(2) [expr {$pbot + 3.1 + $hp}]
+set py(1) [expr {$py(2) + 2 * $hp + 4.2}]
 set punit(A) {CSP XN1 INP}
 set punit(B) {CSP XN2 INN}
 set wpu [span $ppair]
@@ -270,7 +273,6 @@ set wpd [span $pdummy]
 set px0 [expr {-(2 * $wpd + 4 * $wpu + 5 * $gap) / 2.0}]
 set pring [expr {$px0 - 1.5}]
 set ptop [expr {$py(1) + $hp + 3.1}]
-set pbot [expr {$py(2) - $hp - 3.1}]
 r nwell $pring $pbot [expr {-$pring}] $ptop
 ring n $pring $pbot [expr {-$pring}] $ptop
 foreach row {1 2} {
@@ -305,31 +307,18 @@ foreach row {1 2} {
     }
 }
 
-# ---- tail MT and CSP pull-down MPD1, in their own substrate ring
-set ys1 [expr {$pbot - 5.9}]
-set wt [dict get $tail w]
-set sd [dict create VSS [expr {$ys1 - $wt - 1.0}] CSN [expr {$ys1 - $wt - 1.7}] CSP [expr {$ys1 - $wt - 2.4}]]
-set gates [dict create NB [expr {$ys1 + 0.75}] ENB [expr {$ys1 + 1.35}]]
-set band [list 0 [expr {$ys1 + 1.7}]]
-unit MT sky130_fd_pr__nfet_01v8 $tail -6 [expr {$ys1 - $wt}] {VSS CSN NB} $sd $gates $band below
-set d2 [unit MPD1 sky130_fd_pr__nfet_01v8 $switch 2 [expr {$ys1 - 0.42}] {CSP VSS ENB} $sd $gates $band below]
-set s1x1 -7.5
-set s1x2 [expr {[lindex $d2 2] + 1.5}]
-dict for {net ty} $sd { track $net $ty -6 [lindex $d2 2] }
-dict for {net ty} $gates { track $net $ty -6 [lindex $d2 2] }
-set s1bot [expr {$ys1 - $wt - 3.6}]
-ring p $s1x1 $s1bot $s1x2 [expr {$ys1 + 2.9}]
-v1 $s1x1 [dict get $sd VSS]
-v1 $s1x2 [dict get $sd VSS]
-
-# ---- PMOS mirror MPM1, MPM2 and pull-ups MPU1, MPU2, in a VDD well
-set ys2 [expr {$s1bot - 6.2}]
+# ---- channel on the right: PMOS mirror MPM1, MPM2 and pull-ups MPU1, MPU2 in a VDD well, and
+# above it the tail MT and CSP pull-down MPD1 in their own substrate ring
+set s2x1 17.5
+set s2bot [expr {$nringtop + 3.5}]
 set wm [dict get $mirror w]
+set ys2 [expr {$s2bot + $wm + 4.2}]
 set sd [dict create VDD [expr {$ys2 - $wm - 0.9}] PM [expr {$ys2 - $wm - 1.6}] \
     CSP [expr {$ys2 - $wm - 2.3}] CSN [expr {$ys2 - $wm - 3.0}]]
 set gates [dict create PM [expr {$ys2 + 0.75}] EN_I [expr {$ys2 + 1.35}]]
 set band [list 0 [expr {$ys2 + 1.7}]]
-set x -10
+set x0 [expr {$s2x1 + 1.5}]
+set x $x0
 set xlast 0
 foreach {name type params nets} [list \
     MPM1 sky130_fd_pr__pfet_01v8_lvt $mirror1 {VDD PM PM} \
@@ -341,19 +330,39 @@ foreach {name type params nets} [list \
     set xlast [lindex $d 2]
     set x [expr {$xlast + 2.0}]
 }
-dict for {net ty} $sd { track $net $ty -10 $xlast }
-dict for {net ty} $gates { track $net $ty -10 $xlast }
-set s2x1 -11.5
 set s2x2 [expr {$xlast + 1.5}]
-set s2bot [expr {$ys2 - $wm - 4.2}]
-r nwell $s2x1 $s2bot $s2x2 [expr {$ys2 + 2.9}]
-ring n $s2x1 $s2bot $s2x2 [expr {$ys2 + 2.9}]
+set s2top [expr {$ys2 + 2.9}]
+set vx(EN_I) [expr {$s2x2 + 1.0}]
+dict for {net ty} $sd { track $net $ty $x0 $xlast }
+dict for {net ty} $gates { track $net $ty $x0 $xlast }
+r nwell $s2x1 $s2bot $s2x2 $s2top
+ring n $s2x1 $s2bot $s2x2 $s2top
 v1 $s2x1 [dict get $sd VDD]
 v1 $s2x2 [dict get $sd VDD]
 
-# ---- substrate ring of the n-pair to VSS
-v1 $nring $nringbot
-track VSS $nringbot $nring $nring
+set s1x1 $s2x1
+set s1bot [expr {$s2top + 3.0}]
+set wt [dict get $tail w]
+set ys1 [expr {$s1bot + $wt + 3.6}]
+set sd [dict create VSS [expr {$ys1 - $wt - 1.0}] CSN [expr {$ys1 - $wt - 1.7}] CSP [expr {$ys1 - $wt - 2.4}]]
+set gates [dict create NB [expr {$ys1 + 0.75}] ENB [expr {$ys1 + 1.35}]]
+set band [list 0 [expr {$ys1 + 1.7}]]
+set x0 [expr {$s1x1 + 1.5}]
+unit MT sky130_fd_pr__nfet_01v8 $tail $x0 [expr {$ys1 - $wt}] {VSS CSN NB} $sd $gates $band below
+set d2 [unit MPD1 sky130_fd_pr__nfet_01v8 $switch [expr {$x0 + 8}] [expr {$ys1 - 0.42}] {CSP VSS ENB} $sd $gates $band below]
+set s1x2 [expr {[lindex $d2 2] + 1.5}]
+set s1top [expr {$ys1 + 2.9}]
+set vx(NB) [expr {$s1x2 + 1.0}]
+set vx(ENB) [expr {$s1x2 + 2.0}]
+dict for {net ty} $sd { track $net $ty $x0 [lindex $d2 2] }
+dict for {net ty} $gates { track $net $ty $x0 [lindex $d2 2] }
+ring p $s1x1 $s1bot $s1x2 $s1top
+v1 $s1x1 [dict get $sd VSS]
+v1 $s1x2 [dict get $sd VSS]
+
+# ---- substrate ring of the n-pair to VSS at its top side
+v1 $vx(VSS) $nringtop
+tovert VSS $nringtop
 
 # ---- verticals, and the ports at their lower ends in the schematic's order
 # the two sides of each pair get verticals of the same length
@@ -367,9 +376,9 @@ foreach net [array names vy] {
         [expr {[lindex $ys end] + 0.2}]
 }
 # PB has no device in this cut: a labelled stub of its own
-set vy(PB) [list [lindex [lsort -real $vy(VDD)] 0]]
-set vx(PB) 48
-r m3 47.8 [expr {$vy(PB) - 1.2}] 48.2 [expr {$vy(PB) + 0.2}]
+set vx(PB) [expr {$s1x2 + 3.0}]
+set vy(PB) [list [expr {$ys1 - 2.0}]]
+r m3 [expr {$vx(PB) - 0.2}] [expr {$vy(PB) - 1.2}] [expr {$vx(PB) + 0.2}] [expr {$vy(PB) + 0.2}]
 set idx 0
 foreach net {VDD VSS INP INN XP1 XP2 XN1 XN2 NB PB VSW EN_I ENB} {
     set y [expr {[lindex [lsort -real $vy($net)] 0] - 0.8}]
