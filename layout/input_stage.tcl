@@ -223,16 +223,17 @@ for {set p 0} {$p < 6} {incr p} {
     bx [expr {$xr($p) - 1.425}] [expr {$yr - $h - 2.08}] [expr {$xr($p) - 1.425}] [expr {$yr - $h - 2.08}]
     magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 R$p {*}$load guard 0
 }
-# pads span h - 0.03 to h + 2.02 from the centre
-proc link {p q y} {
+# pads span h - 0.03 to h + 2.02 from the centre. RL1's link spans three pitches and RL2's one,
+# so RL1's is three times as wide to give both the same squares of metal 2.
+proc link {p q y w} {
     global xr
     v1 $xr($p) $y
     v1 $xr($q) $y
-    r m2 [expr {min($xr($p), $xr($q)) - 0.16}] [expr {$y - 0.16}] \
-        [expr {max($xr($p), $xr($q)) + 0.16}] [expr {$y + 0.16}]
+    r m2 [expr {min($xr($p), $xr($q)) - 0.16}] [expr {$y - $w / 2}] \
+        [expr {max($xr($p), $xr($q)) + 0.16}] [expr {$y + $w / 2}]
 }
-link 1 4 [expr {$yr + $h + 0.5}]
-link 2 3 [expr {$yr + $h + 1.5}]
+link 1 4 [expr {$yr + $h + 0.5}] 0.96
+link 2 3 [expr {$yr + $h + 1.5}] 0.32
 
 # supply bar under the bottom pads of the first segments (RL1 at 4, RL2 at 2) and the dummies;
 # dummies' top pads down to it
@@ -332,6 +333,8 @@ foreach {name type params nets} [list \
 }
 set s2x2 [expr {$xlast + 1.5}]
 set s2top [expr {$ys2 + 2.9}]
+# EN_I and ENB leave just beside their rings: MPU1, MPU2 and MPD1 have gates of 0.063 um2, so
+# their metal must stay short for the antenna rule (400 on each metal).
 set vx(EN_I) [expr {$s2x2 + 1.0}]
 dict for {net ty} $sd { track $net $ty $x0 $xlast }
 dict for {net ty} $gates { track $net $ty $x0 $xlast }
