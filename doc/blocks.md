@@ -28,16 +28,33 @@ OUTL to XP1 and OUTR to XP2.
 
 Each drawn block is a short Magic Tcl script that places the kit's devices with Magic's own
 generators and draws the wires by hand. `make layout` writes build/layout/CELL.gds and
-doc/CELL_layout.png. Its analog configuration (signoff/CELL.toml) checks DRC and LVS and runs
-one bench on the extracted netlist at the three corners, and its [[cell]] entry in
-signoff/sika_rail.toml puts the extracted netlist into every bench of the buffer.
+doc/CELL_layout.png, and runs Magic's antenna check with the kit's partial-ratio rules on each
+block (log in build/layout/CELL.antenna.log). The make target fails on any violation, and also
+when Magic fails or its log lacks the check's counts, since signoff's DRC runs no antenna rules.
+Its analog configuration (signoff/CELL.toml) checks DRC and LVS and runs one bench on the
+extracted netlist at the three corners, and its [[cell]] entry in signoff/sika_rail.toml puts
+the extracted netlist into every bench of the buffer.
 
-**input_stage** (15,400 um2). The n-pair, MSW and their dummies form two rows in ABBA over
-BAAB order, each pair device being four parallel units of four 10 um fingers, inside a VSS
-guard ring. The p-pair is the same pattern in its own n-well, whose ring is CSP (the pair's
-bulk). The loads are two series segments of L=37 each, interleaved ABAB with a dummy segment at
-each end. XP1/XP2, XN1/XN2 and INP/INN run as mirror images of equal length. The dummies have
-all four terminals on their ring's net.
+**input_stage** (77.1 x 83.5 um, 6,433 um2). The n-pair, MSW and their dummies form two rows
+across the bottom of the cell, D S A B B A S D over D S B A A B S D, each pair device being
+four parallel units of four 10 um fingers, inside a VSS guard ring. The gate tracks of INP and
+INN swap places between the rows, so each of them runs beside VSW's track in one row. Above the
+n-pair stand three blocks side by side:
+
+- the loads on the left, two series segments of L=37 each, drawn D A B B A D, so RL1 and RL2
+  share their centroid. Their VDD ends and outputs sit at the bottom, the series links at the
+  top, with RL1's link three times as wide as RL2's because it spans three times as far.
+- the p-pair in the middle, centred over the n-pair, in two rows of D A B B A D over D B A A B D
+  inside its own n-well, whose ring is CSP (the pair's bulk).
+- on the right, a channel of metal-3 verticals (CSP, PM, CSN, VSS, VDD), the PMOS mirror with
+  the pull-ups in a VDD well, and above it the tail MT with the CSP pull-down MPD1 in a VSS
+  ring. The ports EN_I, NB, ENB and PB sit just beside these rings.
+
+INP/INN and XN1/XN2 come down as mirror images about the cell's centre line. XP1/XP2 come down
+from the loads mirrored about the centre of the left MSW units, so both cross the same devices.
+Every such pair has verticals of equal length. The dummies have all four terminals on their
+ring's net. On the extracted netlist INP and INN couple 14.09 and 14.20 fF to VSW (see the
+design notes).
 
 ![input stage](input_stage_layout.png)
 

@@ -276,6 +276,49 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
   817.9 and 861.4 uV (+5.3 %), and the three sets of 40 seeds give +16.8, +18.6 and -17.4 %:
   sampling, not merged draws. Not mended; listed in signoff/pending.
 
+The input stage was redrawn after a review of its layout. Figures below come from the extracted
+netlist of `signoff run signoff/input_stage.toml` and from `signoff sim ... --corner tt` runs of
+the whole buffer, each on the first drawing (tree of d965f98) and on the redrawn one.
+
+- **MPD1's gate failed the antenna rule.** Magic's antennacheck with the kit's rules gave a
+  partial ratio of 572.8 against 400 on ENB's metal 2 at MPD1's 0.063 um2 gate, and EN_I reached
+  318.9 at MPU1 and MPU2. Cause: ENB and EN_I ran on metal-2 tracks of about 49 and 55 um from
+  their devices to verticals at the side of the cell. Fix: in the redrawn cell ENB, NB and EN_I
+  leave from short stubs just beside the tail and mirror rings, so the tracks are about 12 and
+  16 um long. A scratch run with the metal limits lowered to 20 gave 150 for ENB and 95 for
+  EN_I on metal 2 (scaled to the limit of 400), and no gate of the trim DAC reached 20.
+  signoff's DRC runs no antenna rules, so `make layout` now runs the check on both drawn blocks.
+- **Magic reported the violation only as feedback.** In batch, this Magic (8.3.629) printed
+  "Running antenna checks" and "antennacheck finished" and nothing between them, while it left
+  12 feedback areas. The plane, ratio and gate of a violation are printed only after
+  `antennacheck debug`. Fix: the check turns debug on and prints its own device and feedback
+  counts, and make fails on a violation line, a non-zero count or a log without them.
+- **The loads' centroids lay 4.25 um apart.** They were drawn D A B A B D, so a gradient along x
+  did not cancel. Fix: D A B B A D. RL1's series link then spans three pitches and RL2's one, so
+  RL1's link is drawn three times as wide to keep the same squares of metal 2.
+- **INN coupled 18.2 fF to VSW against INP's 9.5 fF.** INP, INN and VSW ran in the same order
+  above both n-pair rows, so INN's track lay beside VSW's twice. Fix: INP and INN swap places
+  between the rows. Now 14.20 and 14.09 fF.
+- **The cell was 96.4 x 160.2 um (15,438 um2), 64 % of it empty.** The p-pair, the loads and the
+  tail with its mirror were stacked, and each ran its tracks across the n-pair's full width to
+  verticals at the cell's sides. Fix: the three stand side by side above the n-pair, and every
+  net drops straight onto the n-pair's tracks from its own block. Now 77.1 x 83.5 um (6,433
+  um2, 58 % less), set by the n-pair's width and the height of the n-pair and the p-pair.
+- **XP1 and XP2 first came down over different devices.** With the loads' outputs taken straight
+  from their pads, XP1's vertical ran over the A and B units and XP2's over the MSW units, which
+  put 0.66 fF between INP-XP1 and INN-XP2 (13.99 against 13.33 fF). Fix: both outputs jog 2.1 um
+  to verticals mirrored about the centre of the left MSW units. Left: INN-XP2 13.34 against
+  INP-XP1 13.16 fF, and INP-XP2 1.80 against INN-XP1 1.58 fF, so XP2 couples about 0.2 fF more
+  to both inputs. The first drawing had 0.06 and 0.09 fF there. Moving the verticals 2 um
+  further from the neighbouring units took off only 0.05 fF, and the rest was not traced.
+
+The redraw cut the cell's wiring from 700.3 to 603.9 fF and left the block bench's figures
+unchanged to the last printed digit (a DC bench, and the devices are the same). On the whole
+buffer at tt (`signoff sim signoff/sika_rail.toml trim_step` and `loop`, extracted core) the
+trim step reads 276.41 to 281.93 uV before and 276.41 to 281.92 uV after (mean 277.66 uV on
+both). The phase margin at VDD/2 reads 63.07 and 63.09 deg, the UGB 9.054 MHz on both, and at
+IN+ 0.65 V (the pairs' handover) 62.41 and 62.35 deg.
+
 ## Model
 
 - **The first wake-up model missed at IN+ = 0.2 V** by 11.3 % at tt, 19.4 % at ss_cold and
