@@ -207,9 +207,9 @@ Two examples from the tester bench:
   |Vos(8)| is above s/2. c2 = 8 + round(-1.70) = 6 gives Vos(6) = -116.8 uV, a step of
   328.8 uV. Code +6 is kept, in three passes.
 
-The code-shift bench enters codes +15, -15 and -10 at 10 MHz at every corner. Each was held on
-the controller's code nets without error, and the offset moved by 248.6 to 319.1 uV per code,
-in line with the trim step.
+The code-shift bench enters codes +15, -15 and -10 at 10 MHz at every corner. Each code is its
+own run, which starts from EN low. All three were held on the controller's code nets without
+error, and the offset moved by 248.6 to 319.1 uV per code, in line with the trim step.
 
 ### Burning the lock
 
@@ -235,8 +235,24 @@ follows with EN low:
 | OUT | high impedance, held by the load (VDD/2 through the 10 kohm) |
 | TRIM_S, TRIM_M3..0, LOCK | CMOS inputs. The trim DAC is off, so the code has no effect. |
 
-The EN-low figures come from runs that start in the EN-low state. EN falling from high has not
-been run as a bench of its own.
+The figures in the table come from runs that start in the EN-low state. EN falling from high is
+run by the code-shift bench. With lock low, its entry of -15 is shifted in and held after EXIT,
+and after the held code has been measured EN goes low for 1 us and high again, with the feedback
+gate closed and IN+ at VDD/2. Code -15 sets all five code nets high, so each of them has to
+fall. When EN falls the controller is reset and the code nets return to 0. While EN is low OUT
+sits at VDD/2, held by the load, and after EN rises it comes back to the code-0 value that the
+same run measured before the entry. Both times run from EN crossing VDD/2 at the pin.
+
+| corner | code nets below 0.3 VDD after EN falls | OUT within 1 mV of its code-0 value after EN rises |
+|---|---|---|
+| tt | 7.9 ns | 0.298 us |
+| ss_cold | 11.6 ns | 0.317 us |
+| ff_hot | 5.6 ns | 0.223 us |
+| limit | 100 ns | 2 us |
+
+These figures come from `signoff sim signoff/sika_rail.toml codeshift --at shift=2` at each
+corner on the tree of commit aea2fe9 (extracted core), not from a CI run. The code nets stay at 0
+after EN rises at every corner.
 
 The wake-up time runs from EN rising to OUT's last entry within 1 mV of its final value. The
 wakeup bench starts from the EN-low state with the code on the pins and lock high (CI run of

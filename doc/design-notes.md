@@ -23,6 +23,17 @@ moved between blocks, the entry says so.
   the whole buffer's two wake-up runs and the two loop runs; the block runs take about 45 s.
   With it the CI run of c84c614 took 28.3 min wall and 195 CPU-min (the spec rows 1555 s),
   against 19.8 to 24.2 min before, close to the 30 min that CI aims at.
+- The loop bench's PSRR run and noise step (tt, ngspice's own analysis times in a copy of the
+  VDD/2 run of c9f4dff): the PSRR run costs 0.77 CPU-s in each run, and the noise analysis with
+  the operating point after it 1.3 CPU-s, at VDD/2 only, against about 17 CPU-s for the whole
+  run. The model bench's two loop runs a corner carry both as well, so CI gains about 21 CPU-s
+  over its 12 loop runs and 6 model loop runs.
+- The code-shift run of -15 with EN low for 1 us after the hold (aea2fe9): 213.5 CPU-s at tt
+  against 171.0 CPU-s for the same run without it, the two decks run side by side on the same
+  netlist, so +42 CPU-s, about 2 CPU-min over the three corners if the other corners cost the
+  same. The 3.5 us added hold EN's fall, the EN-low time and a whole wake-up. Run one after
+  the other through `signoff sim -j 1` at a load of 4 to 7 the two read 180.0 and 180.8 CPU-s,
+  so the machine's load moves these times as much as the change does.
 
 ## Signal path
 
@@ -104,6 +115,26 @@ moved between blocks, the entry says so.
 - **Command benches did not get the kit's standard-cell netlists** (signoff adds them to a
   deck's netlist, not to a command bench's). Fix: the command benches include the kit's own
   sky130_fd_sc_hd SPICE file where $SIGNOFF_NETLIST lacks the cells.
+
+- **The loop bench's first noise step voided its VDD/2 run** (`signoff sim ... loop --corner
+  tt`, working tree of c9f4dff), phase margin and UGB with it. It asked for the summing mirror's
+  noise as onoise_m.xb.xdut.xsum.xmm1...; the kit's MOSFETs name their noise vectors
+  onoise.m.<device>, and ngspice reads the part before the first dot as a plot's name, so the
+  `let` failed and signoff voided the run. Fix: the names in double quotes. The names are the
+  summing stage's MM1 and MM2 as nfet_01v8, so a change of either device's name or type fails
+  the loop bench at VDD/2 until the deck follows it.
+- **An `if` on the operating point's vector read false after the AC runs** (scratch deck). Once
+  an AC run has made its own plot, the vectors of the op plot are out of reach, and `if` takes a
+  missing vector as false without an error, so the noise step would never have run. Fix: the
+  loop bench keeps the VDD/2 test in a control variable set right after the operating point.
+- **EN falling had no transistor bench** once each code-shift entry became its own run from EN
+  low. Fix: the -15 run (shift 2) goes on after its held-code window with EN low for 1 us and
+  then 2.5 us with EN high (the 2 us wake-up limit and 0.5 us that OUT must stay in its band).
+  It was the shortest of the three runs at tt, 180.0 CPU-s against 204.3 and 190.1 CPU-s for
+  +15 and -10 (`signoff sim ... codeshift --at shift=N -j 1` each, tree of d965f98), so the
+  slowest code-shift run grows least. With the pulse it is now the slowest, by about 10 to 20
+  CPU-s at tt. Its code also sets all five code nets high, so every net has to fall. Each shift now stops at its own time (stop1 to stop3 in the
+  generated file); with one stop time for all three, +15 and -10 would have run the 3.5 us too.
 
 ## Second cut: repairs, corners and the drawn input stage
 
@@ -202,7 +233,8 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
   (studies/trim_corners.toml). Each entry now starts from EN low at t = 0, so this bench no
   longer shows EN low clearing a held code. No transistor bench shows it now: the tester bench
   simulates each pass afresh from the EN-low state. The controller's RTL bench drives rst_n
-  low against its reference model, which clears the held state.
+  low against its reference model, which clears the held state. The -15 run has since shown
+  it again with an EN-low pulse after its hold (Benches, above).
 - **CI still ran over 30 minutes after the code-shift split** (the run of e7d8b99 was cut off at
   22 min with the code-shift runs just started, each run 25 to 60% slower than in the run
   before). The wake-up runs held 2 us of EN low and 10 us after EN, and the lockout run waited

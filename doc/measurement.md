@@ -38,6 +38,23 @@ cases from them.
 | `trim.NOMINAL_STEP` | the datasheet's typical step, 278 uV | mean step of the trim_step bench at tt (schematic) | trim, tester (s_nom) |
 | `tester.TesterProcedure(s_nom)`, `tester.run_procedure(measure_fn, s_nom)` | the tester procedure's decisions | architecture, section "Tester procedure": see below | tester |
 
+## The code-shift bench's figures
+
+The code-shift bench's post script (benches/codeshift.py measure) reads the run's record and
+prints four figures. It uses `offset.vos`, `offset.window_mean` and `settle.settle_time` from
+above, and fails in the same way on a missing vector, a record that ends early, a code net on
+neither rail where a level is read, or EN that does not fall and rise again.
+
+| figure | definition |
+|---|---|
+| code_errors | one for each of: the code nets C4..C0 not at 0 at the end of the code-0 window, not at the code at the end of the held-code window, and, for the run with the EN-low pulse, not at 0 at the end of the record. A net is read as 1 above 0.7 VDD and as 0 below 0.3 VDD |
+| step_uv | (Vos(code) - Vos(0)) / code, each Vos the window mean of V(OUT) - V(IN+) over 0.5 us |
+| en_clear_ns | the run with the EN-low pulse only: from EN falling through VDD/2 at the pin until every code net is below 0.3 VDD for the rest of the EN-low time, each net's last crossing interpolated linearly. A net still at or above 0.3 VDD when EN rises fails the run |
+| en_return_us | the same run: from EN rising through VDD/2 at the pin until OUT enters and stays within 1 mV of its own code-0 value, the mean of V(OUT) over the code-0 window before the entry (`settle_time` with that value as final). OUT outside the band at the end of the record fails the run |
+
+The record carries 2.5 us after EN rises, so an entry at the 2 us wake-up limit is still
+followed by 0.5 us in the band.
+
 ## The tester procedure as coded
 
 Each pass starts from EN low. `next_action()` gives `measure0` (EN low, EN high
