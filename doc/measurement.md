@@ -32,10 +32,15 @@ cases from them.
 | `pattern.decode_pwl(pwl_inp, pwl_inn, vdd, t_setup, t_hold)` | the bits the controller would read | IN- at each rising vdd/2 crossing of IN+, checked to stay within 10% of vdd of one rail from t_setup (20 ns) before to t_hold (20 ns) after; raises `PatternError` for data on the wrong edge | tests; tester (checking what it sends) |
 | `events.count_crossings(t, v, level, t_from)` | crossings of a level | pairs of consecutive samples on opposite sides of the level after t_from (a sample on the level keeps the side before it). Raises `EventError` for unequal arrays, NaN, t_from outside the record | lockout (code_changes: crossings of VDD/2 by the code bits, normalised) |
 | `events.final_difference(a, b, names)` | largest end-state difference | max over the named vectors of \|a[-1] - b[-1]\|, with the name; raises for a missing, empty, complex or NaN vector or an empty list | float (max_dev_mv between the all-low and all-high starts) |
-| `ngpipe.NgPipe(workdir)` | an ngspice session driven command by command (`ngspice -p`) | each new session must answer hsa for ngbehavior, else `NgPipeError`; `run(*commands)` returns the output up to a marker and raises `NgPipeError` on an error line, a warning of an ignored netlist line, a missing vector or file, or a process that ends; `value(expr)` reads `print EXPR`; output limited by a line count | trim (one session a seed: the codes the procedure asks for as operating points) |
+| `ngpipe.NgPipe(workdir)` | an ngspice session driven command by command (`ngspice -p`) | each new session must answer hsa for ngbehavior, else `NgPipeError`; `run(*commands)` returns the output up to a marker and raises `NgPipeError` on an error line, a warning of an ignored netlist line, a missing vector or file, or a process that ends; `value(expr)` reads `print EXPR`; output limited by a line count | trim (one session a seed: the codes the procedure asks for as operating points), offset_terms (a session an input and a code) |
 | `bench.run_batch(deck, workdir, log)`, `bench.check_settings(text)` | an ngspice batch run with the kit's settings | puts an `echo ngbehavior = $ngbehavior` first in the deck's .control section and fails with `BenchError` unless the session answers hsa, on a non-zero exit, or on an error line in the output | float, trim, tester |
 | `bench.write_kit_spiceinit(folder)` | the kit's settings outside signoff | writes the kit's own spinit plus one thread as .spiceinit in a folder | tests/cases/make_raw_cases.sh |
 | `trim.NOMINAL_STEP` | the datasheet's typical step, 278 uV | mean step of the trim_step bench at tt (schematic) | trim, tester (s_nom) |
+| `offset_terms.read_cells(text)`, `offset_terms.instance_of(top, cell)`, `offset_terms.subckt_ports(text, cell)` | the subcircuit instances of a netlist | {cell: [Element(name, nets, model, params)]} of every X line inside a .subckt, names in lower case, continuation lines joined, quoted expressions kept out of the way; the one instance of a cell in the top. Raises `TermsError` for a .subckt without .ends, one inside another or defined twice, a stray continuation line, none or several instances | offset_terms |
+| `offset_terms.find_mos(elements, Mos(label, cell, model, gate, channel))` | a MOSFET's units | every instance of the model whose gate is the net and whose drain and source are the two channel nets, either way round, so the schematic's MN1 and its sixteen extracted units (not the dummies) are found alike. Raises for no unit, m or mult not 1 (copies share one draw), w or l not a plain number, or units of different lengths | offset_terms |
+| `offset_terms.find_resistor(elements, ports, Resistor(label, cell, family, ends))` | a resistor's segments | instances of the kit family (its fixed widths, such as _2p85, included) in series from one end net to the other through nets that are not ports and that nothing else touches; dummies with both ends on one net are not on such a path. Raises for no path or segments of different widths | offset_terms |
+| `offset_terms.mos_sigma`, `body_sigma`, `head_sigma`, `term` | a device's sigma and a group's term | the kit's coefficient over sqrt(sum W L) for a MOSFET's units, over sqrt(W sum L) for resistor bodies in series, over sqrt(n W) for the n contact heads of n segments; a term is sqrt(sum (sensitivity x sigma)^2) over the group's parts. Raises for no parts, a sigma not above zero, NaN | offset_terms |
+| `offset_terms.read_terms(path)`, `offset_terms.compare(runs, compared, shown, tolerance)` | two netlists' terms side by side | a terms file is one `name = number` a line, each name once, numbers finite; compare gives a row for each figure and corner with extracted / schematic, judged within 1 +- tolerance for the compared figures, and lists as failures a compared figure outside it, one that is zero on the schematic, and any figure missing on either netlist | offset_terms compare (make offset-terms) |
 | `tester.TesterProcedure(s_nom)`, `tester.run_procedure(measure_fn, s_nom)` | the tester procedure's decisions | architecture, section "Tester procedure": see below | tester |
 
 ## The tester procedure as coded
