@@ -1,11 +1,17 @@
-# Design studies outside CI, on the schematic (studies/studies.toml); results go into
-# doc/design-notes.md by hand, with the run named.
+# Design studies outside CI (studies/studies.toml); results go into doc/design-notes.md by hand,
+# with the run named.
+
+# The offset terms on the schematic and on the extracted core at three corners, then both
+# compared: every term within 10 % of the schematic's, or the target fails.
 .PHONY: offset-terms
-offset-terms: netlists logic
-	@for c in tt ss_cold ff_hot; do \
-	  signoff sim studies/studies.toml offset_terms --corner $$c --schematic \
-	    --out build/signoff/offset_terms_$$c || exit 1; \
-	done
+offset-terms: netlists logic layout
+	signoff sim studies/studies.toml offset_terms --corner tt,ss_cold,ff_hot --schematic -j 2 \
+	  --out build/signoff/offset_terms_schematic
+	signoff sim studies/studies.toml offset_terms --corner tt,ss_cold,ff_hot -j 2 \
+	  --out build/signoff/offset_terms_extracted
+	set -o pipefail; python3 benches/offset_terms.py compare \
+	  --schematic build/signoff/offset_terms_schematic --extracted build/signoff/offset_terms_extracted \
+	  --corners tt ss_cold ff_hot | tee build/signoff/offset_terms.md
 
 # The trim at ss_cold and ff_hot, 10 seeds each, on the extracted core (studies/trim_corners.toml).
 .PHONY: trim-corners
