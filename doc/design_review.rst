@@ -92,8 +92,8 @@ doc/design-notes.md and the README name.
      - Offset at ss_cold: the PMOS cascodes add about 0.8 mV, so 15 steps cover only 3 sigma.
      - medium
      - Larger cascodes (now W=160 L=2); a contribution table from a sensitivity run.
-     - Table in doc/design-notes.md (make offset-terms, three corners); row untrimmed_offset
-       prints the 40-seed sigma.
+     - Table in doc/design-notes.md (make offset-terms, schematic and extracted core at three
+       corners, compared within 10 %); row untrimmed_offset prints the 40-seed sigma.
    * - DR-11
      - CI time with the controller's gate netlist in every whole-circuit run.
      - medium

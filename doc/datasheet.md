@@ -362,11 +362,6 @@ passives that the operating conditions allow (commit eb58c1b, extracted core).
   (62.4 dB at ff_hot at VDD/2, 45.4 dB at ff_hot at VDD-0.15 V, and 43.9 dB at the crossing
   of fast NMOS with slow PMOS, 1.71 V and 85 C). The cascodes' intrinsic gain and the output
   device in triode near the upper rail set it. Gain-boosted cascodes were not tried.
-- **Offset spread on the extracted core.** The untrimmed sigma of the 40 seeds reads 16.8 %
-  higher on the extracted core than on the schematic (800.4 uV in the CI run against 685.1 uV
-  from the trim bench on the schematic), over the 15 % that the drawn core is held to. Over 120
-  seeds (commit e7d8b99) the difference is 5.3 %, which points to sampling, but the bound is not
-  met as written.
 - **Phase margin at slow process, 1.71 V and -40 C with resistors and capacitors low.** It reads
   52.3 deg at VDD/2 and 53.3 deg at IN+ 0.65 V against 55 deg (63.0 deg at ss_cold). A
   nulling resistor that tracks the output devices is not built.

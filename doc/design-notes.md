@@ -19,6 +19,9 @@ moved between blocks, the entry says so.
   (commit 343751e), on 8 cores.
 - Whole-circuit transients cost about 1.2 CPU-s per microsecond of simulated time for one
   buffer with its controller (supply bench: 20 us in 23 s at tt).
+- make offset-terms (six runs, the schematic and the extracted core at three corners, -j 2):
+  7 min 42 s wall and 12.2 CPU-min on ae41436, about 2 min a schematic run and 2.7 min an
+  extracted one. It stays outside CI.
 - The model bench: 4 min 45 s at tt alone (`signoff sim ... model --corner tt`), most of it
   the whole buffer's two wake-up runs and the two loop runs; the block runs take about 45 s.
   With it the CI run of c84c614 took 28.3 min wall and 195 CPU-min (the spec rows 1555 s),
@@ -274,7 +277,10 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
   schematic's single devices, while the other blocks keep theirs (the two runs correlate at
   0.73 seed for seed). 120 seeds on both netlists (signoff sim trim --samples 120, tt) give
   817.9 and 861.4 uV (+5.3 %), and the three sets of 40 seeds give +16.8, +18.6 and -17.4 %:
-  sampling, not merged draws. Not mended; listed in signoff/pending.
+  sampling, not merged draws. The ratio of two such sigmas spreads by about 11.5 % (1 sigma),
+  so a 15 % bound would fail about one correct netlist in five. The drawn core is now held to
+  the offset terms instead, a deterministic comparison: every term of the extracted core lies
+  within 5.2 % of the schematic's at three corners (see Offset contributions).
 
 ## Model
 
@@ -321,25 +327,73 @@ on the working tree of commits 358f1ba and 4b98c99, unless a line says extracted
 
 ## Offset contributions (design review DR-10)
 
-From the sensitivity study (`make offset-terms`: benches/offset_terms.sp on the schematic, code 0,
-IN+ at VDD/2): each device's VT is moved by 1 mV in turn (each load resistor by 0.1%), the
-change of Vos is read, and the pair's term is that sensitivity times the kit's sigma for the
-device's area (coefficient / sqrt(W L)). The sigmas add as squares.
+The offset study (`make offset-terms`, benches/offset_terms.py) runs on the schematic and on the
+extracted core. Each matched device is found in the netlist by its model and nets, so the
+sixteen extracted units of MN1 (and not the dummies beside them) are moved together. Every
+unit's VT is moved by 1 mV, and every load segment's resistor body by 0.1 % (its contact head
+apart, since the kit gives each its own mismatch). The change of Vos = V(OUT) - V(IN+) comes
+from an operating point, and the device's part is that sensitivity times the kit's sigma for
+the whole device (coefficient / sqrt(W L) of all its units), which is the same on both
+netlists. A group's term is the root sum of squares of its devices' parts, and the terms add as
+squares. A study that finds no unit of a device fails.
 
-| group | devices | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| n-pair | MN1, MN2 | 432 uV | 429 uV | 433 uV |
-| summing mirror | MM1, MM2 | 609 uV | 571 uV | 673 uV |
-| PMOS cascodes | MC1, MC2 | 362 uV | 295 uV | 450 uV |
-| top loads | RL1, RL2 | 185 uV | 162 uV | 209 uV |
-| floating sources | MFP2/MFP, MFN2/MFN | 39 uV | 25 uV | 142 uV |
-| mirror cascodes | MMC1, MMC2 | 13 uV | 12 uV | 16 uV |
-| estimated sigma | | 851 uV | 790 uV | 952 uV |
-| systematic offset (no mismatch) | | -277 uV | -189 uV | -879 uV |
+We read each group where it carries signal current. The n-pair and the summing stage are read
+at IN+ = VDD/2 and code 0. The p-pair has no tail there, so it is read at IN+ = 0.2 V, where it
+carries the whole tail and the n-pair is off. The DAC, its 16 reference units and its four
+bit groups, is read at codes +15 and -15, since at code 0 every unit is switched to VDD. The
+three that are off by construction are printed and not compared: the p-pair at VDD/2 (0.6 to
+8 uV), the n-pair at 0.2 V (below 0.1 uV) and the DAC at code 0 (below 0.001 uV). Every compared
+term of the extracted core must lie within 10 % of the schematic's.
 
-The first cut's run gave 1.12 mV, with the cascodes (0.79 mV) the largest term; they are now the
-third. The mirror term has not shrunk (see above). The systematic offset at ff_hot comes mostly
-from the floating-source balance; the trim removes it together with the random part.
+Run of make offset-terms on ae41436 (2026-12-26), each cell schematic / extracted core, in uV:
+
+| group | IN+, code | tt | ss_cold | ff_hot | extracted / schematic |
+|---|---|---|---|---|---|
+| n-pair | VDD/2, code 0 | 432 / 432 | 428 / 428 | 433 / 433 | 1.000 |
+| summing mirror | VDD/2, code 0 | 608 / 600 | 571 / 566 | 673 / 662 | 0.983 to 0.990 |
+| PMOS cascodes | VDD/2, code 0 | 362 / 356 | 295 / 291 | 450 / 441 | 0.981 to 0.986 |
+| top loads | VDD/2, code 0 | 197 / 202 | 172 / 177 | 222 / 228 | 1.027 to 1.032 |
+| floating sources P (MFP2, MFP) | VDD/2, code 0 | 34.9 / 34.2 | 22.3 / 22.1 | 136 / 129 | 0.948 to 0.990 |
+| floating sources N (MFN2, MFN) | VDD/2, code 0 | 16.1 / 15.8 | 11.3 / 11.2 | 40.8 / 39.3 | 0.964 to 0.991 |
+| mirror cascodes | VDD/2, code 0 | 13.2 / 12.8 | 12.1 / 11.8 | 16.2 / 15.5 | 0.959 to 0.971 |
+| estimated sigma | VDD/2, code 0 | 853 / 846 | 792 / 788 | 955 / 944 | |
+| p-pair | 0.2 V, code 0 | 1038 / 1038 | 1050 / 1050 | 1024 / 1024 | 1.000 |
+| summing mirror | 0.2 V, code 0 | 749 / 747 | 757 / 755 | 687 / 684 | 0.996 to 0.997 |
+| PMOS cascodes | 0.2 V, code 0 | 310 / 305 | 259 / 255 | 309 / 305 | 0.984 to 0.987 |
+| top loads | 0.2 V, code 0 | 149 / 153 | 137 / 141 | 135 / 139 | 1.029 to 1.031 |
+| floating sources P | 0.2 V, code 0 | 39.5 / 38.5 | 21.0 / 20.7 | 267 / 256 | 0.960 to 0.985 |
+| floating sources N | 0.2 V, code 0 | 9.8 / 9.6 | 5.5 / 5.4 | 50.6 / 48.5 | 0.958 to 0.985 |
+| mirror cascodes | 0.2 V, code 0 | 116 / 113 | 92.1 / 90.2 | 139 / 137 | 0.980 to 0.984 |
+| estimated sigma | 0.2 V, code 0 | 1331 / 1329 | 1331 / 1329 | 1315 / 1310 | |
+| trim DAC | VDD/2, code +15 | 17.4 / 17.4 | 17.4 / 17.5 | 18.0 / 18.0 | 0.995 to 1.003 |
+| trim DAC | VDD/2, code -15 | 17.4 / 17.4 | 17.4 / 17.5 | 17.8 / 17.7 | 0.996 to 1.003 |
+
+All 48 compared terms lie within 5.2 % (the P floating sources at ff_hot, 0.948), so the 16.8 %
+between the two 40-seed sigmas of the trim bench comes from their different draws, not from the
+drawn core (see Drawn blocks). Only the loads read higher on the extracted core, by 2.7 to
+3.2 %. Each load is drawn as two segments, so it has two contact heads where the schematic's
+single resistor has one, and the heads' part grows by about sqrt(2) (47 to 65 uV a load at tt,
+VDD/2), while the bodies' part falls 2.4 % (131 to 128 uV) with the drawn loads' 1.7 % higher
+resistance. That higher resistance also moves the summing stage's operating point a little,
+which gives the 0.3 to 5.2 % lower readings of the summing-stage terms. The first run of this
+study, on the schematic alone, moved only the resistor bodies and gave both floating pairs one
+sigma; that is why its loads read 185 uV and its floating sources 39 uV at tt.
+
+The summing mirror is the largest term at VDD/2 and the p-pair at 0.2 V. Note that the trim is
+set at VDD/2, so the p-pair's 1.04 mV is not corrected by it, and the offset left at IN+ 0.2 V
+after the trim is not part of any row. The systematic offset at VDD/2 and code 0 reads -277,
+-189 and -879 uV on the schematic (-268, -185 and -828 uV extracted) at tt, ss_cold and
+ff_hot. It comes mostly from the floating-source balance, and the trim removes it together
+with the random part.
+
+- **Every operating point at IN+ 0.2 V fell back to gmin stepping** (about 10 s each, 5 min a
+  run) when it started from opseed's nodes alone. Fix: each input and code is seeded once, and
+  its operating points start from opseed's nodes plus every node inside the blocks that hold
+  the groups (about 1.2 s each). Every node of the buffer made each one about 2 s.
+- **Two solutions of one point differed by 1.5 uV in Vos** (code +15, solved from code 0 and
+  from its own nodes), with the p-pair's idle tail node 115 uV apart, within Newton's default
+  reltol of 1e-3. That is a small term's whole move. Fix: reltol 1e-6 for the study's
+  operating points; at 1e-8 every term is within 0.06 % of its value at 1e-6.
 
 ## Open budget points
 
