@@ -224,3 +224,12 @@ def test_bench_compare_fails_on_missing_or_garbled(tmp_path, damage):
     else:
         target.unlink()
     assert bench.main(args) == 1
+
+
+def test_bench_fails_on_a_netlist_without_a_group():
+    top = (ROOT / "src/sika_rail.spice").read_text()
+    with pytest.raises(TermsError, match="no cell input_stage"):
+        bench.resolve(".subckt bias VDD VSS\n.ends bias\n", top)
+    text = ".subckt input_stage VDD VSS INP INN XP1 XP2 XN1 XN2 NB PB VSW EN_I ENB\n.ends input_stage\n"
+    with pytest.raises(TermsError, match="MN1"):
+        bench.resolve(text, top)
