@@ -100,6 +100,8 @@ foreach vi 0.15 $top_
   let c_ = min(c_, abs(@m.xb.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   let m_ = min($hm_, @m.xb.xdut.xsum.xmm1.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xdut.xsum.xmm1.msky130_fd_pr__nfet_01v8[vdsat])
   let m_ = min(m_, @m.xb.xdut.xsum.xmm2.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xdut.xsum.xmm2.msky130_fd_pr__nfet_01v8[vdsat])
+  let m_ = min(m_, @m.xb.xdut.xsum.xmmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xdut.xsum.xmmc1.msky130_fd_pr__nfet_01v8[vdsat])
+  let m_ = min(m_, @m.xb.xdut.xsum.xmmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xdut.xsum.xmmc2.msky130_fd_pr__nfet_01v8[vdsat])
   let o_ = min($ho_, @m.xb.xdut.xout.xmno.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xb.xdut.xout.xmno.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   set hc_ = "$&c_"
   set hm_ = "$&m_"

@@ -30,7 +30,7 @@ C {lab_pin.sym} 120 170 0 1 {name=l1 lab=SPO}
 C {lab_pin.sym} 80 200 0 0 {name=l2 lab=GP}
 C {lab_pin.sym} 120 230 0 1 {name=l3 lab=OUT}
 C {lab_pin.sym} 120 200 0 1 {name=l101 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 350 200 0 0 {name=MNO L=0.5 W=90 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 350 200 0 0 {name=MNO L=0.5 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 370 170 0 1 {name=l4 lab=OUT}
 C {lab_pin.sym} 330 200 0 0 {name=l5 lab=GN}
 C {lab_pin.sym} 370 230 0 1 {name=l6 lab=VSS}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 620 730 0 1 {name=l20 lab=VFP}
 C {lab_pin.sym} 580 760 0 0 {name=l21 lab=NB}
 C {lab_pin.sym} 620 790 0 1 {name=l22 lab=VSS}
 N 620 790 620 760 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 850 760 0 0 {name=DN1 L=0.5 W=4.95 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 850 760 0 0 {name=DN1 L=0.5 W=6.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 870 730 0 1 {name=l23 lab=VN1}
 C {lab_pin.sym} 830 760 0 0 {name=l24 lab=VN1}
 C {lab_pin.sym} 870 790 0 1 {name=l25 lab=VSS}
@@ -81,14 +81,14 @@ C {lab_pin.sym} 1370 790 0 1 {name=l32 lab=VFN}
 N 1370 730 1370 760 {}
 T {Miller: CMP/CMN cap_mim_m3_1 24 x 24 um (about 1.2 pF each) from OUT to the zero-nulling resistors RZP/RZN
 (res_high_po W=2 L=70, about 11 kohm: the zero moves into the left half plane and buys back the phase of the cascodes' pole).} 0 880 0 0 0.22 0.22 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1040 0 0 {name=RZP W=2 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 1040 0 0 {name=RZP W=2 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 1010 0 1 {name=l33 lab=CCP}
 C {lab_pin.sym} 80 1040 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 100 1070 0 1 {name=l35 lab=CZP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 1040 0 0 {name=CMP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 350 1010 0 1 {name=l36 lab=CZP}
 C {lab_pin.sym} 350 1070 0 1 {name=l37 lab=OUT}
-C {sky130_fd_pr/res_high_po.sym} 600 1040 0 0 {name=RZN W=2 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1040 0 0 {name=RZN W=2 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1010 0 1 {name=l38 lab=CCN}
 C {lab_pin.sym} 580 1040 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 600 1070 0 1 {name=l40 lab=CZN}
