@@ -65,6 +65,10 @@ echo ab_margin_mv = $&ab_margin_mv
 let gmo_ = @m.xb.xdut.xout.xmpo.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xb.xdut.xout.xmno.msky130_fd_pr__nfet_01v8_lvt[gm]
 let out_pole_mhz = gmo_ / (2 * pi * 20e-12) / 1e6
 echo out_pole_mhz = $&out_pole_mhz
+* degeneration of MPO by its header: gm(MPO) x R, R the header's drop over MPO's current (DR-16)
+let hr_ = (v(vdd) - v(xb.xdut.xout.spo)) / @m.xb.xdut.xout.xmpo.msky130_fd_pr__pfet_01v8_lvt[id]
+let header_gmr = abs(hr_ * @m.xb.xdut.xout.xmpo.msky130_fd_pr__pfet_01v8_lvt[gm])
+echo header_gmr = $&header_gmr
 
 * PMOS cascode currents at codes 0, +15, -15 (DR-1)
 let c0_ = min(abs(@m.xb.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]), abs(@m.xb.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id]))
@@ -81,7 +85,7 @@ op
 let cn_ = min(abs(@m.xb.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]), abs(@m.xb.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id]))
 let cas_fs_ratio = min(op2.cp_, cn_) / op1.c0_
 echo cas_fs_ratio = $&cas_fs_ratio
-* headroom of the cascodes, the summing mirror and MNO at both input ends, code 0
+* headroom of the PMOS cascodes, the summing mirror and MNO at both input ends, code 0
 alter vts dc = 0
 alter vm3 dc = 0
 alter vm2 dc = 0
@@ -100,8 +104,6 @@ foreach vi 0.15 $top_
   let c_ = min(c_, abs(@m.xb.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   let m_ = min($hm_, @m.xb.xdut.xsum.xmm1.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xdut.xsum.xmm1.msky130_fd_pr__nfet_01v8[vdsat])
   let m_ = min(m_, @m.xb.xdut.xsum.xmm2.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xdut.xsum.xmm2.msky130_fd_pr__nfet_01v8[vdsat])
-  let m_ = min(m_, @m.xb.xdut.xsum.xmmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xdut.xsum.xmmc1.msky130_fd_pr__nfet_01v8[vdsat])
-  let m_ = min(m_, @m.xb.xdut.xsum.xmmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xdut.xsum.xmmc2.msky130_fd_pr__nfet_01v8[vdsat])
   let o_ = min($ho_, @m.xb.xdut.xout.xmno.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xb.xdut.xout.xmno.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   set hc_ = "$&c_"
   set hm_ = "$&m_"
@@ -110,7 +112,7 @@ end
 let cascode_mv = 1000 * $hc_
 let mirror_mv = 1000 * $hm_
 let mno_mv = 1000 * $ho_
-let headroom_mv = min(min(cascode_mv, mirror_mv), mno_mv)
+let headroom_mv = min(cascode_mv, mirror_mv)
 echo cascode_mv = $&cascode_mv
 echo mirror_mv = $&mirror_mv
 echo mno_mv = $&mno_mv

@@ -21,7 +21,7 @@ C {opin.sym} 300 -140 0 0 {name=p11 lab=VSW}
 C {opin.sym} 300 -110 0 0 {name=p12 lab=IDAC}
 C {opin.sym} 450 -200 0 0 {name=p13 lab=RDY}
 
-T {EN buffer: two inverters, minimum L; EN_I drives about 20 small gates.} 0 40 0 0 0.25 0.25 {}
+T {EN buffer: two inverters, PMOS at L=0.5 for their leakage with EN low (W doubled for the drive); EN_I drives about 20 small gates.} 0 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MI1P L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l1 lab=VDD}
 N 120 70 120 100 {}
@@ -104,7 +104,7 @@ N 1020 390 1020 420 {}
 C {lab_pin.sym} 980 420 0 0 {name=l47 lab=EN_I}
 C {lab_pin.sym} 1020 450 0 1 {name=l48 lab=PCAS}
 
-T {NCAS: MNS sources 5 uA into MND (W/L=1/4), whose VGS puts the summing mirror's drains (XN1/XN2) about 0.3 V above VSS.} 0 660 0 0 0.25 0.25 {}
+T {NCAS: MNS sources 5 uA into MND (W/L=1/5), whose VGS puts the summing mirror's drains (XN1/XN2) about 0.3 V above VSS (L=5: the mirror keeps 50 mV at IN+ 0.15 V).} 0 660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 720 0 0 {name=MNS L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 690 0 1 {name=l49 lab=VDD}
 N 120 690 120 720 {}

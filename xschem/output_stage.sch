@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {output_stage: class AB. MPO/MNO drive OUT; the floating pair MFP/MFN between GP and GN sets their quiescent current by
-two translinear loops: VDD-VP1-VFP (DP1, DP2) against VDD-GP (MPO) and GP-VFP (MFP); VSS-VN1-VFN (DN1, DN2) against GN (MNO)
-and VFN-GN (MFN). Each loop is one device type, lvt, so Iq is a ratio of W/L: two standard-VT VGS do not fit in 1.71 V at ss_cold.
+two translinear loops: VDD-SP1-VP1-VFP (HPS, DP1, DP2) against VDD-SPO-GP (HPO, MPO) and GP-VFP (MFP); VSS-VN1-VFN (DN1, DN2)
+against GN (MNO) and VFN-GN (MFN). Each loop is one device type, lvt, so Iq is a ratio of W/L: two standard-VT VGS do not fit in
+1.71 V at ss_cold. The standard-VT headers HPO/HPS run at one current density, so their drops cancel in the loop.
 Miller compensation: MIM caps from OUT to CCP (= GP) and CCN (= GN) through zero-nulling res_high_po resistors.
 GP or GN falling raises OUT. EN low: GP at VDD, GN at VSS (summing stage), so MPO and MNO are off and OUT is high impedance;
-pull-ups hold VFP, VP1 at VDD, pull-downs hold VFN, VN1 at VSS; MSP (NB) and MSN (PB) are off.} 0 -400 0 0 0.3 0.3 {}
+HPO cuts MPO's lvt leakage into OUT; pull-ups hold VFP, VP1, SP1 at VDD, pull-downs hold VFN, VN1, SPO at VSS; MSP (NB) and MSN (PB) are off.} 0 -400 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 -140 0 0 {name=p3 lab=GP}
@@ -23,8 +24,9 @@ C {ipin.sym} 300 -170 0 0 {name=p10 lab=PB}
 C {ipin.sym} 300 -140 0 0 {name=p11 lab=NB}
 C {ipin.sym} 300 -110 0 0 {name=p12 lab=EN_I}
 C {ipin.sym} 450 -200 0 0 {name=p13 lab=ENB}
-T {MPO: pfet_01v8_lvt W=48 L=0.5 and MNO: nfet_01v8_lvt W=60 L=0.5, Iq 63 / 86 / 106 uA at ss_cold / tt / ff_hot (budget 90 uA); L=0.5 for gain into 10 kohm,
-widths for about 1.5 mA into the load and the 20 pF at the rails, and an output pole (gm_out/CL) near 3 x UGB.} 0 40 0 0 0.22 0.22 {}
+T {MPO: pfet_01v8_lvt W=60 L=0.5 and MNO: nfet_01v8_lvt W=120 L=0.5, Iq 135 / 164 / 184 uA at ss_cold / tt / ff_hot; L=0.5 for gain into 10 kohm.
+MPO: its VSG at fs_hot leaves the top load and a saturated cascode room at IN+ 0.15 V; wider starves MC1/MC2 there.
+MNO: wide for VDS - VDSAT at OUT 0.15 V, where it sinks the load and MPO's class-AB floor. Output pole gm_out/CL 31 to 35 MHz, 3 x the UGB.} 0 40 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=MPO L=0.5 W=60 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l1 lab=SPO}
 C {lab_pin.sym} 80 200 0 0 {name=l2 lab=GP}
@@ -35,7 +37,8 @@ C {lab_pin.sym} 370 170 0 1 {name=l4 lab=OUT}
 C {lab_pin.sym} 330 200 0 0 {name=l5 lab=GN}
 C {lab_pin.sym} 370 230 0 1 {name=l6 lab=VSS}
 N 370 230 370 200 {}
-T {Floating pair MFP (pfet_01v8_lvt W=4 L=0.5, bulk on its source GP) and MFN (nfet_01v8_lvt W=2 L=0.5): 1/12 and 1/30 of the output devices.} 0 320 0 0 0.22 0.22 {}
+T {Floating pair MFP (pfet_01v8_lvt W=24 L=1, bulk on its source GP) and MFN (nfet_01v8_lvt W=2 L=0.5). MFP at L=1: with EN low it sits
+at VSG = 0 between GP and GN, and leaks about a fifth of an L=0.5 device; W=24 keeps its VSG, and the stack's, small enough for MSP at ss_cold.} 0 320 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 480 0 0 {name=MFP L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 450 0 1 {name=l7 lab=GP}
 C {lab_pin.sym} 80 480 0 0 {name=l8 lab=VFP}
@@ -46,9 +49,9 @@ C {lab_pin.sym} 370 450 0 1 {name=l10 lab=GP}
 C {lab_pin.sym} 330 480 0 0 {name=l11 lab=VFN}
 C {lab_pin.sym} 370 510 0 1 {name=l12 lab=GN}
 C {lab_pin.sym} 370 480 0 1 {name=l13 lab=VSS}
-T {PMOS stack DP1/DP2: pfet_01v8_lvt W=4 L=0.5 diodes (DP2 bulk on VP1) on MSP, nfet W=6 L=2 from NB (about 4 uA).
-NMOS stack DN1 (W=3.3 L=0.5) / DN2 (W=2 L=0.5) nfet_01v8_lvt diodes on MSN, pfet W=4 L=2 from PB (about 4 uA).
-Each stack plus one VDSAT stays 0.1 V under 1.71 V at ss_cold.} 0 600 0 0 0.22 0.22 {}
+T {PMOS stack DP1 (pfet_01v8_lvt W=5 L=0.5, 1/12 of MPO) and DP2 (W=24 L=1 as MFP, bulk on VP1) on MSP, nfet W=9 L=2 from NB (about 9 uA,
+1.5 x the first cut's, for twice its Iq). NMOS stack DN1 (W=6.6 L=0.5, 1/18 of MNO) / DN2 (W=2 L=0.5) nfet_01v8_lvt diodes on MSN,
+pfet W=6 L=2 from PB. Each stack plus one VDSAT stays under 1.71 V at ss_cold (MSP keeps 79 mV of VDS - VDSAT).} 0 600 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 760 0 0 {name=DP1 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 730 0 1 {name=l14 lab=SP1}
 C {lab_pin.sym} 80 760 0 0 {name=l15 lab=VP1}
@@ -79,8 +82,9 @@ C {lab_pin.sym} 1370 730 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 1330 760 0 0 {name=l31 lab=PB}
 C {lab_pin.sym} 1370 790 0 1 {name=l32 lab=VFN}
 N 1370 730 1370 760 {}
-T {Miller: CMP/CMN cap_mim_m3_1 24 x 24 um (about 1.2 pF each) from OUT to the zero-nulling resistors RZP/RZN
-(res_high_po W=2 L=70, about 11 kohm: the zero moves into the left half plane and buys back the phase of the cascodes' pole).} 0 880 0 0 0.22 0.22 {}
+T {Miller: CMP/CMN cap_mim_m3_1 25 x 25 um (about 1.25 pF each) from OUT to the zero-nulling resistors RZP/RZN
+(res_high_po W=2 L=55, about 9 kohm): the left-half-plane zero sits near the output pole; longer, the zero stays uncancelled at IN+ 0.15 V
+and ss_cold, where MNO's current raises the output pole, and the crossover runs into the cascode poles. Larger caps cost UGB at VDD-0.15 V.} 0 880 0 0 0.22 0.22 {}
 C {sky130_fd_pr/res_high_po.sym} 100 1040 0 0 {name=RZP W=2 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 1010 0 1 {name=l33 lab=CCP}
 C {lab_pin.sym} 80 1040 0 0 {name=l34 lab=VSS}
@@ -95,7 +99,9 @@ C {lab_pin.sym} 600 1070 0 1 {name=l40 lab=CZN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 850 1040 0 0 {name=CMN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 850 1010 0 1 {name=l41 lab=CZN}
 C {lab_pin.sym} 850 1070 0 1 {name=l42 lab=OUT}
-T {Power-down: minimum switches 0.42/0.15 on VFP, VP1 (to VDD) and VFN, VN1 (to VSS).} 0 1160 0 0 0.22 0.22 {}
+T {Power-down: minimum switches 0.42/0.15 on VFP, VP1, SP1 (to VDD) and VFN, VN1, SPO (to VSS).
+Headers, gates on ENB: HPO pfet_01v8 W=360 L=0.25 in MPO's source (gm(MPO) x R about 0.02 at Iq; L=0.15 leaked 8 uA at ff_hot with EN low),
+HPS W=30 L=0.25 in DP1's source at the same current density (1/12).} 0 1160 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1300 0 0 {name=MPU1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1270 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 80 1300 0 0 {name=l44 lab=EN_I}
@@ -129,12 +135,12 @@ C {lab_pin.sym} 1350 170 0 1 {name=l60 lab=VSS}
 C {capa.sym} 1450 140 0 0 {name=CW4 m=1 value=2f}
 C {lab_pin.sym} 1450 110 0 1 {name=l61 lab=CZN}
 C {lab_pin.sym} 1450 170 0 1 {name=l62 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1580 0 0 {name=HPO L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1580 0 0 {name=HPO L=0.25 W=360 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1550 0 1 {name=l110 lab=VDD}
 C {lab_pin.sym} 80 1580 0 0 {name=l111 lab=ENB}
 C {lab_pin.sym} 120 1610 0 1 {name=l112 lab=SPO}
 C {lab_pin.sym} 120 1580 0 1 {name=l113 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 350 1580 0 0 {name=HPS L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 350 1580 0 0 {name=HPS L=0.25 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 370 1550 0 1 {name=l120 lab=VDD}
 C {lab_pin.sym} 330 1580 0 0 {name=l121 lab=ENB}
 C {lab_pin.sym} 370 1610 0 1 {name=l122 lab=SP1}
@@ -149,3 +155,9 @@ C {lab_pin.sym} 870 1550 0 1 {name=l140 lab=VDD}
 C {lab_pin.sym} 830 1580 0 0 {name=l141 lab=EN_I}
 C {lab_pin.sym} 870 1610 0 1 {name=l142 lab=SP1}
 C {lab_pin.sym} 870 1580 0 1 {name=l143 lab=VDD}
+C {capa.sym} 1550 140 0 0 {name=CW5 m=1 value=2f}
+C {lab_pin.sym} 1550 110 0 1 {name=l63 lab=SPO}
+C {lab_pin.sym} 1550 170 0 1 {name=l64 lab=VSS}
+C {capa.sym} 1650 140 0 0 {name=CW6 m=1 value=2f}
+C {lab_pin.sym} 1650 110 0 1 {name=l65 lab=SP1}
+C {lab_pin.sym} 1650 170 0 1 {name=l66 lab=VSS}

@@ -59,7 +59,7 @@ C {lab_pin.sym} 830 480 0 0 {name=l21 lab=B}
 C {lab_pin.sym} 870 510 0 1 {name=l22 lab=VSS}
 N 870 510 870 480 {}
 T {Floating current source MFP2/MFN2: the same sizes as the output stage floating pair MFP/MFN, on the same VFP/VFN,
-so the diode side carries what the output side carries (mirror balance at zero input).} 0 600 0 0 0.22 0.22 {}
+so the diode side carries what the output side carries (mirror balance at zero input); L=1 for the leakage with EN low, as MFP.} 0 600 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 760 0 0 {name=MFP2 L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 730 0 1 {name=l23 lab=A}
 C {lab_pin.sym} 80 760 0 0 {name=l24 lab=VFP}
