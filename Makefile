@@ -20,7 +20,7 @@ test:
 
 # The main job: the whole buffer through the tester procedure at typical (offset before and
 # after), and its wake-up from EN low.
-sim: netlists logic
+sim: netlists logic layout
 	signoff sim signoff/sika_rail.toml tester --corner tt
 	signoff sim signoff/sika_rail.toml wakeup --corner tt --at vin=vdd/2
 

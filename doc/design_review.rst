@@ -4,7 +4,9 @@ sika-rail review table
 This is the one table of review findings for sika-rail. It holds the faults found in the plan
 before any circuit (DR-1 to DR-11), the two cases of the plan's second review (SR-1, SR-2), the
 faults found by reviewing the first cut on transistors (FC-1 to FC-9), those met while the
-input stage was drawn (LY-1), and those the crossings run found (CR-1 to CR-3). Each row gives
+input stage was drawn (LY-1), those the crossings run found (CR-1 to CR-3), the plan's review of
+the third cut and the second speed range (DR-12 to DR-16), and the review of the third cut's
+issue (TC-1 to TC-9). Each row gives
 the failing case, its severity, the fix (or the reason there is none) and the row, test or run
 that covers it.
 
@@ -201,10 +203,108 @@ doc/design-notes.md and the README name.
      - None yet; not broken down by block. Listed in signoff/pending.
      - make crossings (doc/crossings.md); supply bench at the crossing.
 
+   * - DR-12
+     - RANGE high with a larger input tail: Gm1 and the Miller capacitance grow together, the top
+       loads starve the cascodes, and the trim step falls about 1.4 x, so a code found with RANGE
+       low no longer holds.
+     - high
+     - Input stage, DAC and bias identical in both ranges; slew from a boost on large input
+       differences. Not built yet (second speed range, next issue).
+     - Planned: trim_step and the tester procedure with RANGE high at tt. Listed in signoff/pending
+       (second_speed_range).
+   * - DR-13
+     - Wake-up with RANGE high into 100 pF at ff_hot, capacitors high, IN+ 0.2 V lands at 1.5 to
+       2.7 us with capacitance alone.
+     - high
+     - Slew boost on large input differences, the third cut's Iq kept. Not built yet.
+     - Planned: wake-up row with RANGE high at every corner. Listed in signoff/pending.
+   * - DR-14
+     - RANGE low with an extra capacitor's plate on a rail loads OUT with about 9 pF (about 9 deg of
+       phase margin); a switch at GP is weak at ss_cold and leaks at fs_hot.
+     - high
+     - Both plates parked on OUT with RANGE low; switches well on at their node, leakage under
+       10 nA at fs_hot. Not built yet.
+     - Planned: loop rows in both ranges, no_float and disabled current in both. Listed in
+       signoff/pending.
+   * - DR-15
+     - The standard-VT header in MPO's source leaves the node between header and MPO (SPO)
+       floating with EN low.
+     - high
+     - MPD3 (nfet_01v8 on ENB) pulls SPO to VSS, MPO's n-well on VDD; the stack's header node SP1
+       is held at VDD by MPU3 (pfet on EN_I), so DP1 sees no voltage with EN low.
+     - Row no_float at every corner (the float bench compares every internal node, SPO and SP1
+       among them).
+   * - DR-16
+     - The header sits in the translinear loop and degenerates MPO: a 125 ohm header lowers Iq and
+       gm and costs phase margin at the slow crossing with R/C low.
+     - high
+     - HPS, a header at DP1's source at MPO's current density (1/12 of HPO), so the loop cancels
+       the drop; HPO is pfet_01v8 W=360 L=0.25, gm(MPO) x R about 0.02 at Iq.
+     - Rows header_degeneration (at most 0.05), class_ab_iq and class_ab_margin at every corner;
+       make crossings (phase margin at ss, 1.71 V, -40 C, R/C low).
+   * - TC-1
+     - Phase margin 52.3 deg at ss, 1.71 V, -40 C with R/C low (CR-1): the Miller caps 21 % low,
+       the output pole only 1.6 x the UGB.
+     - high
+     - Class-AB stacks at 1.5 x (Iq 135 to 184 uA), Miller caps 25 x 25 um, RZ L=55, MPO W=60; the
+       output pole is about 3 x the UGB at that crossing.
+     - Row phase_margin at every corner; make crossings; out_pole_mhz printed by the oppoint
+       bench.
+   * - TC-2
+     - Follower error 4.42 mV at fs, 1.71 V, 85 C (CR-2): MC1/MC2 in triode at IN+ 0.15 V.
+     - high
+     - MPO's VSG raised by the larger Iq, so MC1/MC2 keep 50 mV there.
+     - Rows follower_error and headroom at every corner; make crossings.
+   * - TC-3
+     - MNO within 50 mV of triode at IN+ 0.15 V at fs_hot and ff_hot.
+     - medium
+     - MNO W=60 to 120 (three attempts, design notes); 38 to 40 mV remain. Listed in
+       signoff/pending.
+     - Stretch row mno_headroom at every corner.
+   * - TC-4
+     - Disabled current 0.994 uA at ff_hot and 2.33 uA at fs, 1.71 V, 85 C (CR-3): lvt PMOS
+       leakage of MPO, the floating PMOS and two bias inverters.
+     - medium
+     - Header HPO, floating PMOS at L=1, bias inverters' PMOS at L=0.5.
+     - Stretch row disabled_current; make crossings (supply bench at fs, 1.71 V, 85 C).
+   * - TC-5
+     - Input noise 66 nV/rtHz at 10 kHz at tt, 94 % from the summing mirror MM1/MM2.
+     - medium
+     - None kept: three attempts (longer mirror, larger mirror, source degeneration) cost phase
+       margin or the mirror's headroom (design notes). Listed in signoff/pending.
+     - Stretch rows input_noise and input_noise_tt (loop bench, .noise estimate).
+   * - TC-6
+     - Closed-loop PSRR at ff_hot with IN+ at VDD-0.15 V under 40 dB at 100 kHz and 20 dB at 1 MHz.
+     - medium
+     - None yet. Listed in signoff/pending.
+     - Stretch rows psrr_100k and psrr_1m (loop bench, every corner, three inputs).
+   * - TC-7
+     - No transistor bench showed EN low clearing a held code.
+     - medium
+     - The code-shift run of -15 goes on with EN low for 1 us and high again.
+     - Rows codeshift_en_clear (100 ns) and codeshift_en_return (2 us) at every corner.
+   * - TC-8
+     - Drawn input stage: antenna ratio 572.8 against 400 on ENB's metal 2; loads D A B A B D
+       with their centroids 4.25 um apart; INN coupled twice INP's capacitance to VSW; 64 % of
+       the cell empty. signoff's drc runs no antenna rules.
+     - high
+     - Input stage redrawn (loads D A B B A D, input tracks mirrored between rows, 6,433 um2);
+       make layout runs Magic's antenna check on both drawn blocks and fails on any violation.
+     - make layout (CI builds it); signoff run of signoff/input_stage.toml; pending row
+       drawn_antenna ('tool:').
+   * - TC-9
+     - The schematic-to-extracted mismatch compared two 40-seed sigmas, a bound that fails about
+       one correct netlist in five; make sim failed on a fresh clone (no layout built).
+     - low
+     - make offset-terms compares every offset term of the schematic and the extracted core
+       (within 10 %); make sim builds the layout first.
+     - make offset-terms (design notes); make sim on a fresh clone.
+
 Open points below the bar:
 
 - "Every sampled bit is the same in follower operation" holds only for clean signals: the
   controller's Icarus bench shows that a slow random signal with 2 mV of noise gives mixed bits
   (1 in 43). Only ENTER never being seen is held. Lock high removes the path.
-- The disabled current at ff_hot is 0.99 uA, inside the 1 uA stretch row but twice the
-  architecture's 0.5 uA budget, and not yet broken down by block.
+- The summing mirror's cascodes MMC1/MMC2 read -3.5 mV of VDS - VDSAT at ff_hot at one of the
+  input ends (oppoint bench with them added to the mirror figure, scratch run of the third cut);
+  no row holds them.

@@ -470,8 +470,79 @@ with the random part.
   reltol of 1e-3. That is a small term's whole move. Fix: reltol 1e-6 for the study's
   operating points; at 1e-8 every term is within 0.06 % of its value at 1e-6.
 
+## Third cut: margins over the whole range
+
+The figures in this section come from `signoff sim crossings/crossings.toml` runs of single
+benches on the extracted core (the drawn input stage and trim DAC, the rest as schematics), on
+working trees of this cut, unless a line says otherwise. The crossings configuration holds the
+three sign-off corners and the nine crossings, so one run can mix them.
+
+- **The 1.5 x class-AB stacks left MSP in triode at ss_cold.** With MSP W=9 and MSN W=6 (1.5 x
+  the stack current, Iq about twice) and the floating PMOS MFP with its stack partner DP2 at
+  W=8 L=1 for the leakage, VFP fell to 0.097 V and class_ab_margin read -3.6 mV. Cause: VFP is
+  VDD less VSG(DP1) + VSG(DP2), which the translinear loop ties to VSG(MPO) + VSG(MFP) at the
+  quiescent current, and the lvt PMOS at L=1 needs more VSG than at L=0.5. Fix: MFP, DP2 and
+  the summing stage's replica MFP2 at W=24 L=1 (W=16 gave 38.5 mV), and DP1 with MPO at
+  W=5 and W=60 (their ratio kept at 12). MSP keeps 79 mV at ss_cold.
+- **Phase margin at ss_cold with IN+ 0.15 V fell to 56.4 deg** with the wide floating pair
+  (VDD/2: 61.7 deg; the first cut read 67.5 deg there). Cause: the loop's return ratio at 0.15 V
+  flattens from about 3 MHz (phase back to -73 deg at 10 MHz): the nulling zero 1/(RZ Cc), near
+  9 MHz with the resistors high, is left uncancelled there, because MNO's current at OUT = 0.15 V
+  raises the output pole to about 30 MHz, and the crossover moves out to 33 MHz into the cascode
+  poles. A wider MNO made it worse (42.9 deg at W=90 with RZ L=70), a longer RZ far worse (40.7
+  deg at L=80), a shorter one better (73.5 deg at L=60, but 57.4 deg at ss, 1.71 V, -40 C with
+  R/C low). Fix: RZ at L=55 with the Miller caps at 25 x 25 um. The larger caps fit because
+  MPO at W=60 leaves triode at VDD-0.15 V sooner, which lifted the UGB there (the lowest of all
+  cases) from 4.19 to 4.66 MHz at fs, 1.71 V, 85 C before the caps grew.
+- **MPO at W=72 starved the cascodes at fs, 1.71 V, 85 C** (MC1/MC2 35 mV of VDS - VDSAT at IN+
+  0.15 V): a wider MPO needs less VSG at the same Iq, so GP sits higher. W=60 keeps 52.6 mV.
+- **MNO stays within 50 mV of triode at IN+ 0.15 V** at fs_hot and ff_hot (stretch row
+  mno_headroom). At OUT = 0.15 V it sinks the load's 70 uA and MPO's class-AB floor (about
+  100 uA). Three attempts, with DN1 scaled each time: W=60 gave 9.7 and 6.9 mV (fs_hot, ff_hot),
+  W=90 28.3 and 25.9 mV, W=120 40.4 and 38.3 mV (kept). A wider MNO also raises the output pole
+  at 0.15 V, which the nulling zero then has to follow (above). Listed in signoff/pending.
+- **The header HPO degenerated MPO by more than the 5 % of DR-16.** At W=240 L=0.5 its drop was
+  7 mV at ss_cold and gm(MPO) x R read 0.063 there (0.054 at tt). At L=0.15 the disabled current
+  rose to 8.2 uA at ff_hot. Fix: W=360 L=0.25 (0.024, 0.020 and 0.017 at ss_cold, tt and
+  ff_hot; disabled current unchanged at 0.082 uA at ff_hot), with HPS at W=30 L=0.25.
+- **Input noise: three attempts, none kept** (loop bench at VDD/2, .noise, an estimate). The
+  summing mirror MM1/MM2 gives 91 to 94 % of the noise power; with the third cut the noise reads
+  67.3, 58.4 and 78.8 nV/rtHz at 10 kHz at tt, ss_cold and ff_hot.
+  1. MM1/MM2 at W=10 L=8 (same area, lower gm/Id): 36.2 nV/rtHz at ss_cold, but 56.7 deg of phase
+     margin at ss, 1.71 V, -40 C, R/C low (the mirror pole falls), and the mirror 122 mV into
+     triode at fs_hot (headroom row, input ends).
+  2. MM1/MM2 at W=20 L=8 (twice the area): 36.4 nV/rtHz at ss_cold, 54.5 deg at that crossing,
+     mirror headroom 3.6 mV at ff_hot.
+  3. Source degeneration of MM1/MM2 with res_high_po (W=1, L=10, 15 and 20, about 3.3, 5 and
+     6.5 kohm) and NCAS raised (MND at L=7 to 9): 44.5, 39.6 and 36.0 nV/rtHz at tt, phase margin
+     held (59.3 to 60.4 deg at the crossing), but the mirror lost its headroom at the input ends
+     (-57 to -164 mV at fs_hot and ff_hot) and its cascodes theirs to GN.
+  The mirror's drain voltage is bounded by the p-pair's drains below and by GN, which sits one
+  MNO VGS above VSS, above; a lower-noise mirror needs that range widened first. Listed in
+  signoff/pending with the best figure of the kept circuit.
+- **The summing mirror's cascodes go into triode when OUT is high.** With MMC1/MMC2 added to the
+  mirror's headroom figure, it read -3.5 mV at ff_hot and 35 mV at fs_hot (scratch run), because
+  GN falls with MNO nearly off. The headroom row holds MC1/MC2 and MM1/MM2, as the architecture's
+  budget names them; the cascodes are a review point.
+
+- **PSRR at VDD-0.15 V at the hot corners: three attempts, none kept.** The closed-loop PSRR
+  reads 36.9 and 17.4 dB at 100 kHz and 1 MHz at ff_hot (36.1 to 37.9 and 16.6 to 18.1 dB at the
+  hot crossings) against the 40 and 20 dB targets, and 42 dB or more at VDD/2 and 0.15 V. MPO is
+  in triode there, so VDD reaches OUT through its channel, and at 1 MHz the loop has only the
+  4.4 to 4.7 MHz of UGB to fight it. MPO at W=72 gave +0.6 dB (and starves the cascodes, above),
+  the stacks at 1.25 x +0.2 dB, a smaller header (W=120 L=0.5) -0.7 dB (loop bench at ff_hot and
+  ss_hot, VDD-0.15 V). Listed in signoff/pending.
+- **The crossings run of the third cut** (`make crossings`, run of 325d61b, extracted core,
+  doc/crossings.md) meets every binding row at all nine crossings: phase margin at least 61.7 deg
+  (ss, 1.71 V, -40 C, R/C low, IN+ VDD-0.15 V; 62.4 deg at VDD/2, where the first cut read 52.3),
+  UGB at least 4.45 MHz (fs, 1.71 V, 85 C, VDD-0.15 V), follower error at most 1.22 mV (fs,
+  1.71 V, 85 C; 4.42 mV before), start-up ending at 0.1994 V there, supply current at most
+  267 uA, disabled current at most 0.24 uA (2.33 uA before). The stretch rows of noise, PSRR at
+  VDD-0.15 V and loop gain are missed there as at the corners. The run took 25 min on 8 cores
+  beside other simulations.
+
 ## Open budget points
 
-- **Disabled current 0.99 uA at ff_hot** (supply bench, schematic, first full signoff run),
-  inside the specification's 1 uA stretch row but twice the architecture's 0.5 uA budget;
-  not yet broken down by block.
+- **Disabled current.** The first cut read 0.99 uA at ff_hot and 2.33 uA at fs, 1.71 V, 85 C,
+  mostly lvt PMOS leakage. The third cut's header, floating PMOS at L=1 and bias inverters at
+  L=0.5 bring it to 0.082 and 0.237 uA (supply bench).
