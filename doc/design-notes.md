@@ -538,8 +538,8 @@ three sign-off corners and the nine crossings, so one run can mix them.
   UGB at least 4.45 MHz (fs, 1.71 V, 85 C, VDD-0.15 V), follower error at most 1.22 mV (fs,
   1.71 V, 85 C; 4.42 mV before), start-up ending at 0.1994 V there, supply current at most
   267 uA, disabled current at most 0.24 uA (2.33 uA before). The stretch rows of noise, PSRR at
-  VDD-0.15 V and loop gain are missed there as at the corners. The run took 25 min on 8 cores
-  beside other simulations.
+  VDD-0.15 V and loop gain are missed there as at the corners. The run took 16.5 min on 8 cores
+  beside one model bench run.
 
 ## Open budget points
 
