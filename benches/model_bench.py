@@ -24,8 +24,9 @@ CODES = (-15, 0, 15)
 LINES = ("v(pb)", "v(nb)", "v(pcas)", "v(ncas)", "v(vfp)", "v(vfn)")
 NOISE_AT = 10e3       # Hz, the density quoted
 # The noise analysis solves its own operating point; at ff_hot Newton's first try fails there, so
-# rshunt lets gmin stepping converge. The op after it must land where the seeded op did.
-NOISE = """option rshunt=1e12
+# rshunt and a larger gmin let it converge (without the gmin it fell back to a transient op).
+# The op after it must land where the seeded op did.
+NOISE = """option rshunt=1e12 gmin=1e-10
 alter ii ac = 0
 alter vin ac = 1
 noise v(o) vin dec 10 10 100meg

@@ -144,7 +144,8 @@ N 1020 840 1020 870 {}
 C {lab_pin.sym} 1020 870 0 1 {name=l70 lab=VSS}
 
 T {IDAC: MID gives 1 uA (same 5 um finger as MBP, L=10 for the 1:10 ratio; a narrow W=1 device gave 1.56 uA).
-Start-up path: MIB/MIS add 4 uA while RDY is low, so the DAC's gate line (about 4 pF) charges within the wake-up budget.} 0 960 0 0 0.25 0.25 {}
+Start-up path: MIB/MIS add 4 uA while RDY is low, so the DAC's gate line (about 4 pF) charges within the wake-up budget.
+MIB0 holds IB at VSS with EN low: MIS (on, RDY low) can pull IB no lower than its |VT| into the grounded IDAC line.} 0 960 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1040 0 0 {name=MID L=10 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1010 0 1 {name=l71 lab=VDD}
 N 120 1010 120 1040 {}
@@ -214,3 +215,8 @@ C {lab_pin.sym} 1750 170 0 1 {name=l108 lab=VSS}
 C {capa.sym} 1850 140 0 0 {name=CW5 m=1 value=2f}
 C {lab_pin.sym} 1850 110 0 1 {name=l109 lab=RC}
 C {lab_pin.sym} 1850 170 0 1 {name=l110 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MIB0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1370 0 1 {name=l111 lab=IB}
+C {lab_pin.sym} 80 1400 0 0 {name=l112 lab=ENB}
+C {lab_pin.sym} 120 1430 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 120 1400 0 1 {name=l114 lab=VSS}
