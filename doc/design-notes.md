@@ -532,6 +532,19 @@ three sign-off corners and the nine crossings, so one run can mix them.
   4.4 to 4.7 MHz of UGB to fight it. MPO at W=72 gave +0.6 dB (and starves the cascodes, above),
   the stacks at 1.25 x +0.2 dB, a smaller header (W=120 L=0.5) -0.7 dB (loop bench at ff_hot and
   ss_hot, VDD-0.15 V). Listed in signoff/pending.
+- **no_float failed at ss_cold in the first CI run of this cut** (36.5 mV against 10 mV, node IB
+  in the bias). IB joins the start-up path's MIB (off with PB at VDD) to MIS, whose gate RDY is
+  low with EN low, so MIS is on, but a PMOS can pull IB no lower than its |VT| into the grounded
+  IDAC line: IB was held only by subthreshold current, and the two starts of the float bench
+  ended 0.56 and 0.52 V after 5 us. The first cut passed by a small margin of the same slow
+  decay. Fix: MIB0, a minimum nfet_01v8 on ENB, holds IB at VSS with EN low (0.37, 0.21 and
+  0.03 mV at tt, ss_cold and ff_hot; the dac_line row reads 0.39, 0.36 and 0.57 us).
+- **The noise analysis at ff_hot fell back to a transient operating point** in the same run
+  (710,000 nV/rtHz, and the model bench stopped on it). Its own operating point failed Newton,
+  gmin stepping and source stepping, although a plain op at the same point converged before and
+  after it; a preceding op did not help, nor did more iterations or steps. Fix: gmin 1e-10 for
+  the noise run only, beside rshunt (78.7 nV/rtHz at ff_hot, the op after it 4 uV from the
+  seeding transient).
 - **The crossings run of the third cut** (`make crossings`, run of 325d61b, extracted core,
   doc/crossings.md) meets every binding row at all nine crossings: phase margin at least 61.7 deg
   (ss, 1.71 V, -40 C, R/C low, IN+ VDD-0.15 V; 62.4 deg at VDD/2, where the first cut read 52.3),
