@@ -366,23 +366,25 @@ passes every input level in both directions, so each corner draws two close trac
 
 ## Not yet met
 
-These points are open, and the sign-off run lists them. The crossing figures come from one run
-of each block's shortest bench outside CI, at the crossings of process, supply, temperature and
-passives that the operating conditions allow (commit eb58c1b, extracted core).
+These points are open, and the sign-off run lists them. All of them are stretch targets, which
+gate nothing. The crossing figures come from one run of each block's shortest bench outside CI,
+at the crossings of process, supply, temperature and passives that the operating conditions
+allow (`make crossings`, commit 325d61b, extracted core). Every binding row is met there.
 
-- **Trimmed offset drift.** The worst of the 40 seeds drifts 4.77 uV/C from 0 to 70 C, and 19
+- **Trimmed offset drift.** The worst of the 40 seeds drifts 3.72 uV/C from 0 to 70 C, and 11
   of the 40 exceed the 2 uV/C stretch target. The trim step grows with temperature, so a large
   correction drifts with it. A DAC reference with a negative temperature coefficient would
   cancel this and is not built.
 - **DC loop gain.** The targets of 80 dB at VDD/2 and 55 dB at 0.15 V from a rail are missed
-  (62.4 dB at ff_hot at VDD/2, 45.4 dB at ff_hot at VDD-0.15 V, and 43.9 dB at the crossing
-  of fast NMOS with slow PMOS, 1.71 V and 85 C). The cascodes' intrinsic gain and the output
-  device in triode near the upper rail set it. Gain-boosted cascodes were not tried.
-- **Phase margin at slow process, 1.71 V and -40 C with resistors and capacitors low.** It reads
-  52.3 deg at VDD/2 and 53.3 deg at IN+ 0.65 V against 55 deg (63.0 deg at ss_cold). A
-  nulling resistor that tracks the output devices is not built.
-- **Follower error at fast NMOS with slow PMOS, 1.71 V and 85 C.** It reads 4.42 mV against
-  3 mV, with 44 dB of loop gain at both ends of the range. At the same crossing the start-up
-  bench ends with OUT at 0.1966 V for IN+ at 0.2 V and fails its own check.
-- **Disabled current at the same crossing.** It reads 2.33 uA against the 1 uA stretch target
-  and is not yet broken down by block.
+  (69.8 dB at ff_hot at VDD/2 and 46.6 dB at ff_hot at VDD-0.15 V, down to 45.6 dB at the
+  crossings). The cascodes' intrinsic gain and the output PMOS in triode near the upper rail set
+  it. Gain-boosted cascodes were not tried.
+- **Input noise.** The estimate from .noise reads 67 nV/rtHz at 10 kHz at tt and 58 to 79
+  nV/rtHz over the corners and crossings, against 30 at tt and 45 everywhere. The summing
+  mirror gives over 90 % of it. Three attempts at a quieter mirror cost phase margin or the
+  mirror's headroom.
+- **PSRR with IN+ at VDD-0.15 V at the hot corners.** It reads 36.9 dB at 100 kHz and 17.4 dB at
+  1 MHz at ff_hot (down to 36.1 and 16.6 dB at the hot crossings) against 40 and 20 dB. It is met
+  at 0.15 V and VDD/2 everywhere.
+- **MNO's headroom at IN+ 0.15 V.** It keeps 38 to 40 mV of VDS - VDSAT at ff_hot and fs, 1.71 V,
+  85 C against the 50 mV design target. The follower error there is 1.2 mV at most.
