@@ -85,8 +85,8 @@ alter vdd ac = 0
 * input noise at 10 kHz and the summing mirror's share of it, at VDD/2 only (CI time).
 * rshunt and a larger gmin let the noise analysis's own operating point converge at ff_hot
 * (without the gmin it fell back to a transient one); the op after it must land on the seeding
-* transient. The kit's MOSFETs name their noise vectors
-* onoise.<device>, which ngspice reads only in quotes.
+* transient. The kit's MOSFETs name their noise vectors onoise.<device>, which ngspice reads
+* only in quotes.
 if $mid
   option rshunt=1e12 gmin=1e-10
   alter vin ac = 1

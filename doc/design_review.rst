@@ -187,20 +187,20 @@ doc/design-notes.md and the README name.
        nulling zero up and lower the first stage's Gm (not traced further).
      - high
      - Fixed by the third cut (TC-1): 62.4 deg at VDD/2 and at least 61.7 deg at every input
-       there (make crossings, run of 325d61b).
+       there (make crossings, run of 3dd6e36).
      - make crossings (doc/crossings.md); loop bench at the crossing.
    * - CR-2
      - Follower error 4.42 mV at fs, 1.71 V, 85 C, against 3 mV; the start-up run's OUT ends at
        0.1966 V with IN+ at 0.2 V. The loop gain there is 44 dB at both ends.
      - high
      - Fixed by the third cut (TC-2): 1.22 mV, and the start-up run ends at 0.1994 V
-       (make crossings, run of 325d61b).
+       (make crossings, run of 3dd6e36).
      - make crossings (doc/crossings.md); follower and startup benches at the crossing.
    * - CR-3
      - Disabled current 2.33 uA at fs, 1.71 V, 85 C (the stretch row's corner, ff at 85 C, reads
        0.99 uA).
      - medium
-     - Fixed by the third cut (TC-4): 0.24 uA (make crossings, run of 325d61b).
+     - Fixed by the third cut (TC-4): 0.24 uA (make crossings, run of 3dd6e36).
      - make crossings (doc/crossings.md); supply bench at the crossing.
 
    * - DR-12

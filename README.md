@@ -38,75 +38,81 @@ core". The fb_gate and Schmitt benches are on the schematic. Where a row is judg
 inputs or codes, "at tt" is the worst of them at tt and the worst column names the corner and
 input.
 
-CI run of c84c614 (2026-12-25, 20:02 to 20:30 UTC): `.ci/run` green in 28.3 min, 354 tests
-passed; signoff/sika_rail.toml ends SIGNOFF PASS (37 of 37 spec items, the three planted faults
-of the buffer caught); input_stage.toml and trim_dac.toml end SIGNOFF PASS. The stretch rows
-are printed and gate nothing; those missed stand in signoff/pending.
+CI run of eba5f84 (2026-12-26, 03:14 to 03:34 UTC): `.ci/run` green in 20.3 min (137
+CPU-min), 402 tests passed; signoff/sika_rail.toml ends SIGNOFF PASS (42 of 42 spec items, the
+three planted faults of the buffer caught); input_stage.toml and trim_dac.toml end SIGNOFF PASS.
+The stretch rows are printed and gate nothing; those missed stand in signoff/pending.
 
 | row | limit | at tt | worst (corner, input) | netlist | bench |
 |---|---|---|---|---|---|
 | trimmed_offset (share of 40 seeds within 250 uV) | >= 0.95 | 1.0 (40 of 40) | tt only | extracted core | trim |
-| trimmed_offset_worst (stretch) | <= 250 uV | 123.9 uV (seed 3) | tt only | extracted core | trim |
-| untrimmed_offset sigma (stretch) | none | 800.4 uV | tt only | extracted core | trim |
-| offset_drift (stretch) | <= 2 uV/C | 4.77 uV/C worst seed, 19 of 40 above: missed | tt only | extracted core | trim |
-| trim_step (all 30 steps) | 200 to 450 uV | 276.4 to 281.9 uV | 245.7 uV ss_cold, 318.9 uV ff_hot | extracted core | trim_step |
-| wakeup (codes -15, 0, +15) | <= 2 us | 0.566 us (IN+ 0.2 V, code -15) | 0.637 us ff_hot, VDD/2, code +15 | extracted core | wakeup |
-| phase_margin | >= 55 deg | 63.1 deg (VDD/2) | 59.3 deg ff_hot, VDD/2 | extracted core | loop |
-| ugb | >= 4 MHz | 6.37 MHz (VDD-0.15 V); 9.05 MHz at VDD/2 | 4.89 MHz ff_hot, VDD-0.15 V | extracted core | loop |
+| trimmed_offset_worst (stretch) | <= 250 uV | 138.6 uV (seed 20) | tt only | extracted core | trim |
+| untrimmed_offset sigma (stretch) | none | 896.3 uV | tt only | extracted core | trim |
+| offset_drift (stretch) | <= 2 uV/C | 2.71 uV/C worst seed, 8 of 40 above: missed | tt only | extracted core | trim |
+| trim_step (all 30 steps) | 200 to 450 uV | 276.8 to 277.7 uV | 245.9 uV ss_cold, 320.7 uV ff_hot | extracted core | trim_step |
+| wakeup (codes -15, 0, +15) | <= 2 us | 0.555 us (IN+ 0.2 V, code -15) | 0.601 us ss_cold, 0.2 V, code +15 | extracted core | wakeup |
+| phase_margin | >= 55 deg | 71.5 deg (VDD-0.15 V) | 65.8 deg ff_hot, VDD/2 | extracted core | loop |
+| ugb | >= 4 MHz | 6.11 MHz (VDD-0.15 V); 9.02 MHz at VDD/2 | 4.72 MHz ff_hot, VDD-0.15 V | extracted core | loop |
 | startup (IN+ 0.2 V, final value checked) | <= 2 us | 0.012 us | 0.012 us tt | extracted core | startup |
-| follower_error | <= 3 mV | 0.706 mV | 1.731 mV ff_hot | extracted core | follower |
-| supply_current | <= 400 uA | 163.8 uA | tt only | extracted core | supply |
-| disabled_current (stretch) | <= 1 uA | (ff_hot only) | 0.994 uA ff_hot | extracted core | supply |
-| no_float | <= 10 mV | 0.34 mV | 0.34 mV tt | extracted core | float |
+| follower_error | <= 3 mV | 0.429 mV | 0.940 mV ff_hot | extracted core | follower |
+| supply_current | <= 400 uA | 246.6 uA | tt only | extracted core | supply |
+| disabled_current (stretch) | <= 1 uA | (ff_hot only) | 0.082 uA ff_hot | extracted core | supply |
+| no_float | <= 10 mV | 0.37 mV | 0.37 mV tt | extracted core | float |
 | lockout | 0 changes | 0 | 0 at every corner | extracted core | lockout |
-| function_tt (tester procedure, 2 seeds) | <= 250 uV | 4.1 uV | tt only | extracted core | tester |
-| function (every corner) | <= 250 uV | 4.1 uV | 143.0 uV ff_hot, seed 2 | extracted core | tester |
-| model_wakeup (model against transistors, six cases a corner) | <= 15 % | 6.4 % | 9.0 % ss_cold (VDD/2, code +15) | model, extracted core | model |
+| function_tt (tester procedure, 2 seeds) | <= 250 uV | 57.1 uV | tt only | extracted core | tester |
+| function (every corner) | <= 250 uV | 57.1 uV | 119.0 uV ss_cold, seed 2 | extracted core | tester |
+| model_wakeup (model against transistors, six cases a corner) | <= 15 % | 3.0 % | 11.4 % ff_hot | model, extracted core | model |
 | logic_bench / logic_reset | 0 / 0 | 0 / 0 | | RTL (Icarus) | logic |
 | flow_violations / setup / hold slack | 0 / >= 0 / >= 0 ns | 0 / 18.04 / 0.29 ns | slow and fast Liberty | gates | flow |
 
-The project's own rows in the same run, all met except the two stretch rows of loop gain:
-op_diff_mv at most 0.22 mV (limit 1 mV) in the loop, follower, trim_step, oppoint and trim
-benches; class-AB margin at least 118 mV and quiescent current 63.3 to 106.9 uA (ss_cold to
-ff_hot); cascodes at full scale 0.97 of their nominal current; at ss_cold with IN+ at 0.45, 0.55
-and 0.65 V (the pairs' handover) phase margin at least 66.9 deg and UGB at least 11.3 MHz;
-code-shift entries of +15, -15 and -10 at 10 MHz with no code error and steps of 277.5 to
-278.1 uV at tt (248.6 to 319.1 uV over the corners); start-up ends with OUT at 0.1989 to
-0.1999 V and never above VDD; feedback gate at most 0.85 kohm and 41 fF; Schmitt delay at most
-3.2 ns; the DAC line with code +15 within 1 mV after 0.35 to 0.60 us (limit 0.7 us, dac_line
-bench). The stretch rows dc_loop_gain_mid and dc_loop_gain_ends read 62.4 to 71.2 dB at VDD/2
-and 45.4 to 75.1 dB at 0.15 V and VDD-0.15 V, against 80 and 55 dB (the design notes have
-the three attempts). The three planted faults of the buffer (an EN-low pull-down cut in the
-drawn input stage and its schematic, the bias's start-up path to the DAC line cut by a
-mistyped label, a wrong ENTER key in the controller) were caught.
+The project's own rows in the same run, all met except the stretch rows named below:
+op_diff_mv at most 0.27 mV (limit 1 mV) in the loop, follower, trim_step, oppoint, trim and
+noise runs; class-AB margin at least 83 mV and quiescent current 134.8 to 184.4 uA (ss_cold to
+ff_hot; 164.4 uA at tt); cascodes and summing mirror at least 89.7 mV from triode at both input
+ends (limit 50 mV); MPO's header degenerates it by gm x R of 0.017 to 0.024 (limit 0.05); the
+output pole gm_out / 20 pF at 33.8 to 35.0 MHz; cascodes at full scale 0.97 of their nominal
+current; at ss_cold with IN+ at 0.45, 0.55 and 0.65 V (the pairs' handover) phase margin at
+least 76.1 deg and UGB at least 14.2 MHz; code-shift entries of +15, -15 and -10 at 10 MHz with
+no code error and steps of 248.6 to 317.1 uV, and after EN low for 1 us the code nets back at 0
+within 16.4 to 27.8 ns and OUT within 1 mV of its code-0 value 0.22 to 0.35 us after EN rises;
+start-up ends with OUT at 0.1997 to 0.1999 V and never above VDD; feedback gate at most 0.85
+kohm and 41 fF; Schmitt delay at most 3.2 ns; the DAC line with code +15 within 1 mV after 0.36
+to 0.57 us (limit 0.7 us, dac_line bench). Stretch rows missed: MNO's headroom (38.1 mV at
+ff_hot against 50 mV), DC loop gain (69.8 to 76.1 dB at VDD/2 and down to 46.6 dB at VDD-0.15 V,
+against 80 and 55 dB), PSRR with IN+ at VDD-0.15 V at ff_hot (36.9 dB at 100 kHz and 17.4 dB at
+1 MHz, against 40 and 20 dB; 39.6 and 19.8 dB there at tt), and the input noise estimate (67.2
+nV/rtHz at 10 kHz at tt, 58.4 to 78.7 over the corners, against 30 and 45). The design notes
+have the attempts. The three planted faults of the buffer (an EN-low pull-down cut in the drawn
+input stage and its schematic, the bias's start-up path to the DAC line cut by a mistyped label,
+a wrong ENTER key in the controller) were caught.
 
 The drawn blocks have their own configurations, both ending SIGNOFF PASS in the same run (DRC
 clean, LVS match, extracted; the input stage's planted layout fault, two drains swapped, caught
-by LVS):
+by LVS). signoff's DRC runs no antenna rules, so `make layout` runs Magic's antenna check on both
+blocks and fails on any violation (signoff/pending, drawn_antenna).
 
 | block | rows | figures | area |
 |---|---|---|---|
-| input_stage | input_stage_gm >= 160 uS at 0.15 V, VDD/2 and VDD-0.15 V; input_stage_tail <= 10 % | 169.2 uS (ff_hot, 0.15 V) to 249.8 uS; tail within 6.9 % | 15438 um2 |
+| input_stage | input_stage_gm >= 160 uS at 0.15 V, VDD/2 and VDD-0.15 V; input_stage_tail <= 10 % | 169.2 uS (ff_hot, 0.15 V) to 249.8 uS; tail within 6.9 % | 6433 um2 |
 | trim_dac | trim_dac_monotonic (smallest step of 31 codes) >= 22 nA; trim_dac_dnl <= 0.18 LSB | 64.5 nA; 0.005 LSB | 5199 um2 |
 
 Runs outside CI, each recorded where it is described:
 
-- `make crossings` (run of eb58c1b, extracted core, doc/crossings.md): nine crossings of
-  process, supply, temperature and passives. Two rows are missed there and listed in
-  signoff/pending: phase margin 52.3 deg at ss, 1.71 V, -40 C with resistors and capacitors low
-  (IN+ VDD/2), and follower error 4.42 mV at fs, 1.71 V, 85 C, where the start-up run also
-  fails its own final-value check. The disabled current reads 2.33 uA at fs, 85 C (stretch), and
-  of the stretch rows of loop gain dc_loop_gain_mid is missed at all nine crossings and
-  dc_loop_gain_ends at seven.
-- `make trim-corners` (tree of e7d8b99, extracted core): ten seeds at ss_cold and ff_hot, every
-  one within 250 uV, worst 134.5 uV (design notes).
-- The trim at tt with 120 seeds on the schematic and on the extracted core (signoff sim trim
-  --samples 120): untrimmed sigma 817.9 and 861.4 uV (+5.3 %). The 40 locked seeds give 685.1
-  and 800.4 uV (+16.8 %), which the other sets of 40 seeds show to be sampling (design notes).
-- `make offset-terms` (run of ae41436, schematic and extracted core, design notes): the offset
+- `make crossings` (run of 3dd6e36, extracted core, doc/crossings.md): nine crossings of
+  process, supply, temperature and passives. Every binding row is met at all nine: phase margin
+  at least 61.7 deg (ss, 1.71 V, -40 C, resistors and capacitors low), UGB at least 4.45 MHz,
+  follower error at most 1.22 mV (fs, 1.71 V, 85 C), supply current at most 267 uA (ff, 1.89 V,
+  85 C, R/C high), disabled current at most 0.24 uA. The stretch rows of noise, PSRR
+  at VDD-0.15 V (hot crossings) and loop gain are missed there as at the corners.
+- `make offset-terms` (run of 3dd6e36, schematic and extracted core, design notes): the offset
   terms of each matched group at tt, ss_cold and ff_hot on both netlists. Every one of the 48
-  compared terms of the extracted core lies within 5.2 % of the schematic's (limit 10 %), which
+  compared terms of the extracted core lies within 3.3 % of the schematic's (limit 10 %), which
   is how the drawn core's mismatch is judged.
+- `make yield` (run named in the datasheet): the model's trim yield of 100,000 parts at three
+  corners.
+- `make trim-corners` (tree of e7d8b99, the second cut's output stage, extracted core): ten seeds
+  at ss_cold and ff_hot, every one within 250 uV, worst 134.5 uV (design notes). Not run on the
+  third cut.
 
 ![wake-up](doc/wakeup.png) ![offset against code](doc/trim_transfer.png)
 ![input stage layout](doc/input_stage_layout.png) ![trim DAC layout](doc/trim_dac_layout.png)

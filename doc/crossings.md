@@ -4,7 +4,7 @@
 
 The three sign-off corners put slow with cold and fast with hot. This table holds the other crossings that the specification's ranges allow, each run once outside CI with each block's shortest bench (the whole-buffer benches stand for bias, summing and output stage). Limits and statuses are signoff's own, and every row is listed, met or not.
 
-Run of commit 325d61b, 2026-12-26 02:18 UTC, on the extracted core (the drawn input stage and trim DAC extracted, the other cells as schematics; fb_gate and schmitt on their schematics) (`make crossings`, `signoff sim crossings/crossings.toml`). 42 of 234 entries are not met or have no result.
+Run of commit 3dd6e36, 2026-12-26 03:34 UTC, on the extracted core (the drawn input stage and trim DAC extracted, the other cells as schematics; fb_gate and schmitt on their schematics) (`make crossings`, `signoff sim crossings/crossings.toml`). 42 of 234 entries are not met or have no result.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
@@ -20,24 +20,24 @@ Run of commit 325d61b, 2026-12-26 02:18 UTC, on the extracted core (the drawn in
 
 | Crossing | Bench | Figure | Value | Limit | Status |
 |---|---|---|---|---|---|
-| ss_hot | trim_step | trim_step.step_uv (trim_step) | 310.4, 310.4, 310.4, 310.2, 310.4, 310.4, 310.4, 309.3, 310.4, 310.4, 310.4, 310.2, 310.4, 310.4, 310.5, 310.7, 310.6, 310.7, 310.4, 310.6, 310.6, 310.6, 309.5, 310.6, 310.6, 310.6, 310.4, 310.6, 310.6, 310.6 uV | at least 200, at most 450 | met on the schematic |
-| ss_hot | wakeup | wakeup.wake_us (wakeup) | 0.6178 (vin=vdd/2), 0.336 (vin=vdd/2), 0.6125 (vin=vdd/2), 0.5349 (vin=0.2), 0.5659 (vin=0.2), 0.6238 (vin=0.2) us | at most 2 | met on the schematic |
+| ss_hot | trim_step | trim_step.step_uv (trim_step) | 310.4, 310.4, 310.4, 310.2, 310.4, 310.4, 310.4, 309.3, 310.4, 310.4, 310.4, 310.2, 310.4, 310.4, 310.5, 310.7, 310.6, 310.6, 310.4, 310.6, 310.6, 310.6, 309.5, 310.6, 310.6, 310.6, 310.4, 310.6, 310.6, 310.6 uV | at least 200, at most 450 | met on the schematic |
+| ss_hot | wakeup | wakeup.wake_us (wakeup) | 0.6184 (vin=vdd/2), 0.3358 (vin=vdd/2), 0.6131 (vin=vdd/2), 0.5344 (vin=0.2), 0.5658 (vin=0.2), 0.6259 (vin=0.2) us | at most 2 | met on the schematic |
 | ss_hot | loop | loop.pm_deg (phase_margin) | 88.34 (vin=0.15), 76.94 (vin=vdd/2), 77.23 (vin=vdd-0.15) deg | at least 55 | met on the schematic |
 | ss_hot | loop | loop.ugb_mhz (ugb) | 16.28 (vin=0.15), 7.448 (vin=vdd/2), 4.716 (vin=vdd-0.15) MHz | at least 4 | met on the schematic |
 | ss_hot | startup | startup.settle_us (startup) | 0.01606 us | at most 2 | met on the schematic |
 | ss_hot | follower | follower.err_mv (follower_error) | 0.4843 mV | at most 3 | met on the schematic |
 | ss_hot | supply | supply.idd_ua (supply_current) | 242.8 uA | at most 400 | met on the schematic |
 | ss_hot | supply | supply.idd_off_ua (disabled_current) | 0.00304 uA | at most 1 | met on the schematic (stretch) |
-| ss_hot | loop | loop.op_diff_mv (op_seed_loop) | 0.004564 (vin=0.15), 0.0141 (vin=vdd/2), 0.03502 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
+| ss_hot | loop | loop.op_diff_mv (op_seed_loop) | 0.004132 (vin=0.15), 0.01409 (vin=vdd/2), 0.03479 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
 | ss_hot | follower | follower.op_diff_mv (op_seed_follower) | 0.01411 mV | at most 1 | met on the schematic |
-| ss_hot | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.0141 mV | at most 1 | met on the schematic |
+| ss_hot | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.01409 mV | at most 1 | met on the schematic |
 | ss_hot | loop | loop.dc_loop_gain_db (dc_loop_gain_mid) | 72.8 (vin=vdd/2) dB | at least 80 | **missed on the schematic (stretch)** |
 | ss_hot | loop | loop.dc_loop_gain_db (dc_loop_gain_ends) | 72.15 (vin=0.15), 51.95 (vin=vdd-0.15) dB | at least 55 | **missed on the schematic (stretch)** |
 | ss_hot | loop | loop.psrr_100k_db (psrr_100k) | 45.28 (vin=0.15), 42.25 (vin=vdd/2), 37.08 (vin=vdd-0.15) dB | at least 40 | **missed on the schematic (stretch)** |
 | ss_hot | loop | loop.psrr_1m_db (psrr_1m) | 25.46 (vin=0.15), 22.4 (vin=vdd/2), 17.36 (vin=vdd-0.15) dB | at least 20 | **missed on the schematic (stretch)** |
-| ss_hot | loop | loop.noise_10k_nv (input_noise) | 70.66 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
-| ss_hot | loop | loop.noise_10k_nv (input_noise_tt) | 70.66 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
-| ss_hot | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.01408 (vin=vdd/2) mV | at most 1 | met on the schematic |
+| ss_hot | loop | loop.noise_10k_nv (input_noise) | 70.65 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
+| ss_hot | loop | loop.noise_10k_nv (input_noise_tt) | 70.65 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
+| ss_hot | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.01441 (vin=vdd/2) mV | at most 1 | met on the schematic |
 | ss_hot | startup | startup.out_over_vdd_mv (startup_over_vdd) | 5.112e-33 mV | at most 100 | met on the schematic |
 | ss_hot | startup | startup.out_end_v (startup_final) | 0.1998 V | at least 0.197, at most 0.203 | met on the schematic |
 | ss_hot | loop | loop.pm_deg (input_regions_pm) | 80.26 (vin=0.45), 77.27 (vin=0.55), 77.23 (vin=0.65) deg | at least 55 | met on the schematic |
@@ -46,25 +46,25 @@ Run of commit 325d61b, 2026-12-26 02:18 UTC, on the extracted core (the drawn in
 | ss_hot | fb_gate | fb_gate.cin_ff (fb_gate_cin) | 41.72 fF | at most 800 | met on the schematic |
 | ss_hot | schmitt | schmitt.delay_ns (schmitt_delay) | 3.668 ns | at most 25 | met on the schematic |
 | ss_hot | schmitt | schmitt.idd_mid_ua (schmitt_current) | 1.172 uA | at most 5 | met on the schematic |
-| ff_cold | trim_step | trim_step.step_uv (trim_step) | 248.6, 248.6, 248.6, 248.5, 248.6, 248.6, 248.6, 248, 248.6, 248.6, 248.6, 248.5, 248.6, 248.6, 248.6, 248.7, 248.6, 248.7, 248.5, 248.7, 248.6, 248.7, 248, 248.7, 248.6, 248.7, 248.5, 248.7, 248.6, 248.6 uV | at least 200, at most 450 | met on the schematic |
-| ff_cold | wakeup | wakeup.wake_us (wakeup) | 0.7192 (vin=vdd/2), 0.2685 (vin=vdd/2), 0.7184 (vin=vdd/2), 0.6832 (vin=0.2), 0.5067 (vin=0.2), 0.6823 (vin=0.2) us | at most 2 | met on the schematic |
+| ff_cold | trim_step | trim_step.step_uv (trim_step) | 249.3, 249.2, 249.1, 248.9, 249, 248.9, 248.9, 248.2, 248.8, 248.7, 248.7, 248.5, 248.7, 248.6, 248.6, 248.6, 248.6, 248.6, 248.5, 248.7, 248.7, 248.1, 248.7, 248.7, 248.8, 248.7, 248.9, 248.9, 249 uV | at least 200, at most 450 | met on the schematic |
+| ff_cold | wakeup | wakeup.wake_us (wakeup) | 0.7185 (vin=vdd/2), 0.2686 (vin=vdd/2), 0.7177 (vin=vdd/2), 0.6853 (vin=0.2), 0.5068 (vin=0.2), 0.6845 (vin=0.2) us | at most 2 | met on the schematic |
 | ff_cold | loop | loop.pm_deg (phase_margin) | 83.6 (vin=0.15), 65.3 (vin=vdd/2), 63.98 (vin=vdd-0.15) deg | at least 55 | met on the schematic |
 | ff_cold | loop | loop.ugb_mhz (ugb) | 20.5 (vin=0.15), 11.33 (vin=vdd/2), 8.229 (vin=vdd-0.15) MHz | at least 4 | met on the schematic |
 | ff_cold | startup | startup.settle_us (startup) | 0.005149 us | at most 2 | met on the schematic |
 | ff_cold | follower | follower.err_mv (follower_error) | 0.3657 mV | at most 3 | met on the schematic |
 | ff_cold | supply | supply.idd_ua (supply_current) | 247.3 uA | at most 400 | met on the schematic |
 | ff_cold | supply | supply.idd_off_ua (disabled_current) | 0.001655 uA | at most 1 | met on the schematic (stretch) |
-| ff_cold | loop | loop.op_diff_mv (op_seed_loop) | 0.006848 (vin=0.15), 0.00707 (vin=vdd/2), 0.00689 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
+| ff_cold | loop | loop.op_diff_mv (op_seed_loop) | 0.006842 (vin=0.15), 0.006722 (vin=vdd/2), 0.006892 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
 | ff_cold | follower | follower.op_diff_mv (op_seed_follower) | 0.005508 mV | at most 1 | met on the schematic |
-| ff_cold | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.00707 mV | at most 1 | met on the schematic |
+| ff_cold | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.006722 mV | at most 1 | met on the schematic |
 | ff_cold | loop | loop.dc_loop_gain_db (dc_loop_gain_mid) | 75.96 (vin=vdd/2) dB | at least 80 | **missed on the schematic (stretch)** |
 | ff_cold | loop | loop.dc_loop_gain_db (dc_loop_gain_ends) | 78.31 (vin=0.15), 55.63 (vin=vdd-0.15) dB | at least 55 | met on the schematic (stretch) |
 | ff_cold | loop | loop.psrr_100k_db (psrr_100k) | 48.81 (vin=0.15), 46.38 (vin=vdd/2), 42.71 (vin=vdd-0.15) dB | at least 40 | met on the schematic (stretch) |
 | ff_cold | loop | loop.psrr_1m_db (psrr_1m) | 28.87 (vin=0.15), 26.42 (vin=vdd/2), 22.88 (vin=vdd-0.15) dB | at least 20 | met on the schematic (stretch) |
-| ff_cold | loop | loop.noise_10k_nv (input_noise) | 64.21 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
-| ff_cold | loop | loop.noise_10k_nv (input_noise_tt) | 64.21 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
-| ff_cold | loop | loop.noise_op_diff_mv (op_seed_noise) | 4.506e-05 (vin=vdd/2) mV | at most 1 | met on the schematic |
-| ff_cold | startup | startup.out_over_vdd_mv (startup_over_vdd) | 4.381e-22 mV | at most 100 | met on the schematic |
+| ff_cold | loop | loop.noise_10k_nv (input_noise) | 64.2 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
+| ff_cold | loop | loop.noise_10k_nv (input_noise_tt) | 64.2 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
+| ff_cold | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.0001983 (vin=vdd/2) mV | at most 1 | met on the schematic |
+| ff_cold | startup | startup.out_over_vdd_mv (startup_over_vdd) | 0 mV | at most 100 | met on the schematic |
 | ff_cold | startup | startup.out_end_v (startup_final) | 0.1999 V | at least 0.197, at most 0.203 | met on the schematic |
 | ff_cold | loop | loop.pm_deg (input_regions_pm) | 76.88 (vin=0.45), 71.02 (vin=0.55), 67.2 (vin=0.65) deg | at least 55 | met on the schematic |
 | ff_cold | loop | loop.ugb_mhz (input_regions_ugb) | 18.65 (vin=0.45), 17.44 (vin=0.55), 14.02 (vin=0.65) MHz | at least 4 | met on the schematic |
@@ -72,25 +72,25 @@ Run of commit 325d61b, 2026-12-26 02:18 UTC, on the extracted core (the drawn in
 | ff_cold | fb_gate | fb_gate.cin_ff (fb_gate_cin) | 38.58 fF | at most 800 | met on the schematic |
 | ff_cold | schmitt | schmitt.delay_ns (schmitt_delay) | 2.391 ns | at most 25 | met on the schematic |
 | ff_cold | schmitt | schmitt.idd_mid_ua (schmitt_current) | 2.879 uA | at most 5 | met on the schematic |
-| ff_hot_low | trim_step | trim_step.step_uv (trim_step) | 315.9, 310.5, 310.5, 310.4, 310.5, 310.5, 310.5, 309.8, 310.5, 310.5, 310.4, 310.5, 310.5, 310.5, 311.3, 311.3, 311.3, 311.1, 311.3, 311.2, 311.3, 310.5, 311.3, 311.2, 311.3, 311.1, 311.3, 311.2, 311.3 uV | at least 200, at most 450 | met on the schematic |
-| ff_hot_low | wakeup | wakeup.wake_us (wakeup) | 0.7423 (vin=vdd/2), 0.2262 (vin=vdd/2), 0.7458 (vin=vdd/2), 0.6698 (vin=0.2), 0.4683 (vin=0.2), 0.6641 (vin=0.2) us | at most 2 | met on the schematic |
+| ff_hot_low | trim_step | trim_step.step_uv (trim_step) | 316, 310.5, 310.5, 310.4, 310.5, 310.5, 310.5, 309.8, 310.5, 310.5, 310.5, 310.4, 310.5, 310.5, 310.5, 311.3, 311.3, 311.3, 311.1, 311.3, 311.2, 311.3, 310.5, 311.3, 311.2, 311.3, 311.1, 311.3, 311.2, 311.3 uV | at least 200, at most 450 | met on the schematic |
+| ff_hot_low | wakeup | wakeup.wake_us (wakeup) | 0.743 (vin=vdd/2), 0.2261 (vin=vdd/2), 0.7465 (vin=vdd/2), 0.6706 (vin=0.2), 0.4683 (vin=0.2), 0.6651 (vin=0.2) us | at most 2 | met on the schematic |
 | ff_hot_low | loop | loop.pm_deg (phase_margin) | 82.91 (vin=0.15), 65.2 (vin=vdd/2), 68.12 (vin=vdd-0.15) deg | at least 55 | met on the schematic |
 | ff_hot_low | loop | loop.ugb_mhz (ugb) | 13.24 (vin=0.15), 7.448 (vin=vdd/2), 4.777 (vin=vdd-0.15) MHz | at least 4 | met on the schematic |
 | ff_hot_low | startup | startup.settle_us (startup) | 0.01 us | at most 2 | met on the schematic |
 | ff_hot_low | follower | follower.err_mv (follower_error) | 0.8849 mV | at most 3 | met on the schematic |
 | ff_hot_low | supply | supply.idd_ua (supply_current) | 256.9 uA | at most 400 | met on the schematic |
 | ff_hot_low | supply | supply.idd_off_ua (disabled_current) | 0.07701 uA | at most 1 | met on the schematic (stretch) |
-| ff_hot_low | loop | loop.op_diff_mv (op_seed_loop) | 0.003966 (vin=0.15), 0.005387 (vin=vdd/2), 0.006191 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
+| ff_hot_low | loop | loop.op_diff_mv (op_seed_loop) | 0.002914 (vin=0.15), 0.005392 (vin=vdd/2), 0.005795 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
 | ff_hot_low | follower | follower.op_diff_mv (op_seed_follower) | 0.00539 mV | at most 1 | met on the schematic |
-| ff_hot_low | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.005387 mV | at most 1 | met on the schematic |
+| ff_hot_low | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.005392 mV | at most 1 | met on the schematic |
 | ff_hot_low | loop | loop.dc_loop_gain_db (dc_loop_gain_mid) | 69.47 (vin=vdd/2) dB | at least 80 | **missed on the schematic (stretch)** |
 | ff_hot_low | loop | loop.dc_loop_gain_db (dc_loop_gain_ends) | 66.49 (vin=0.15), 47.23 (vin=vdd-0.15) dB | at least 55 | **missed on the schematic (stretch)** |
 | ff_hot_low | loop | loop.psrr_100k_db (psrr_100k) | 46.89 (vin=0.15), 43.33 (vin=vdd/2), 37.26 (vin=vdd-0.15) dB | at least 40 | **missed on the schematic (stretch)** |
 | ff_hot_low | loop | loop.psrr_1m_db (psrr_1m) | 26.98 (vin=0.15), 23.4 (vin=vdd/2), 17.67 (vin=vdd-0.15) dB | at least 20 | **missed on the schematic (stretch)** |
-| ff_hot_low | loop | loop.noise_10k_nv (input_noise) | 79.16 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
-| ff_hot_low | loop | loop.noise_10k_nv (input_noise_tt) | 79.16 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
-| ff_hot_low | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.005363 (vin=vdd/2) mV | at most 1 | met on the schematic |
-| ff_hot_low | startup | startup.out_over_vdd_mv (startup_over_vdd) | 1.661e-26 mV | at most 100 | met on the schematic |
+| ff_hot_low | loop | loop.noise_10k_nv (input_noise) | 79.14 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
+| ff_hot_low | loop | loop.noise_10k_nv (input_noise_tt) | 79.14 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
+| ff_hot_low | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.005697 (vin=vdd/2) mV | at most 1 | met on the schematic |
+| ff_hot_low | startup | startup.out_over_vdd_mv (startup_over_vdd) | 1.654e-26 mV | at most 100 | met on the schematic |
 | ff_hot_low | startup | startup.out_end_v (startup_final) | 0.1996 V | at least 0.197, at most 0.203 | met on the schematic |
 | ff_hot_low | loop | loop.pm_deg (input_regions_pm) | 72.02 (vin=0.45), 67.98 (vin=0.55), 66.93 (vin=0.65) deg | at least 55 | met on the schematic |
 | ff_hot_low | loop | loop.ugb_mhz (input_regions_ugb) | 12.96 (vin=0.45), 10.8 (vin=0.55), 8.213 (vin=0.65) MHz | at least 4 | met on the schematic |
@@ -98,24 +98,24 @@ Run of commit 325d61b, 2026-12-26 02:18 UTC, on the extracted core (the drawn in
 | ff_hot_low | fb_gate | fb_gate.cin_ff (fb_gate_cin) | 40.36 fF | at most 800 | met on the schematic |
 | ff_hot_low | schmitt | schmitt.delay_ns (schmitt_delay) | 3.028 ns | at most 25 | met on the schematic |
 | ff_hot_low | schmitt | schmitt.idd_mid_ua (schmitt_current) | 1.822 uA | at most 5 | met on the schematic |
-| sf_cold | trim_step | trim_step.step_uv (trim_step) | 252.1, 247.9, 247.9, 247.7, 247.9, 247.9, 247.9, 246.8, 247.9, 247.9, 247.9, 247.7, 247.9, 247.9, 247.9, 247.9, 247.9, 247.9, 247.7, 247.9, 247.9, 246.8, 247.9, 247.9, 247.9, 247.7, 247.9, 247.9, 247.9 uV | at least 200, at most 450 | met on the schematic |
-| sf_cold | wakeup | wakeup.wake_us (wakeup) | 0.5998 (vin=vdd/2), 0.3081 (vin=vdd/2), 0.5973 (vin=vdd/2), 0.6085 (vin=0.2), 0.5581 (vin=0.2), 0.5357 (vin=0.2) us | at most 2 | met on the schematic |
+| sf_cold | trim_step | trim_step.step_uv (trim_step) | 252.1, 247.9, 247.9, 247.7, 247.9, 247.9, 247.9, 246.8, 247.9, 247.9, 247.9, 247.7, 247.9, 247.9, 247.9, 247.9, 247.9, 247.9, 247.7, 247.9, 247.9, 247.9, 246.8, 247.9, 247.9, 247.9, 247.6, 247.9, 247.9, 247.9 uV | at least 200, at most 450 | met on the schematic |
+| sf_cold | wakeup | wakeup.wake_us (wakeup) | 0.6041 (vin=vdd/2), 0.308 (vin=vdd/2), 0.6019 (vin=vdd/2), 0.6111 (vin=0.2), 0.5582 (vin=0.2), 0.5356 (vin=0.2) us | at most 2 | met on the schematic |
 | sf_cold | loop | loop.pm_deg (phase_margin) | 79.58 (vin=0.15), 68.89 (vin=vdd/2), 67.68 (vin=vdd-0.15) deg | at least 55 | met on the schematic |
 | sf_cold | loop | loop.ugb_mhz (ugb) | 21.76 (vin=0.15), 11.11 (vin=vdd/2), 8.525 (vin=vdd-0.15) MHz | at least 4 | met on the schematic |
 | sf_cold | startup | startup.settle_us (startup) | 0 us | at most 2 | met on the schematic |
 | sf_cold | follower | follower.err_mv (follower_error) | 0.3259 mV | at most 3 | met on the schematic |
 | sf_cold | supply | supply.idd_ua (supply_current) | 200.5 uA | at most 400 | met on the schematic |
-| sf_cold | supply | supply.idd_off_ua (disabled_current) | 0.001181 uA | at most 1 | met on the schematic (stretch) |
-| sf_cold | loop | loop.op_diff_mv (op_seed_loop) | 0.005489 (vin=0.15), 0.2019 (vin=vdd/2), 0.005018 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
+| sf_cold | supply | supply.idd_off_ua (disabled_current) | 0.001182 uA | at most 1 | met on the schematic (stretch) |
+| sf_cold | loop | loop.op_diff_mv (op_seed_loop) | 0.006215 (vin=0.15), 0.2018 (vin=vdd/2), 0.005925 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
 | sf_cold | follower | follower.op_diff_mv (op_seed_follower) | 0.202 mV | at most 1 | met on the schematic |
-| sf_cold | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.2019 mV | at most 1 | met on the schematic |
+| sf_cold | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.2018 mV | at most 1 | met on the schematic |
 | sf_cold | loop | loop.dc_loop_gain_db (dc_loop_gain_mid) | 75.18 (vin=vdd/2) dB | at least 80 | **missed on the schematic (stretch)** |
 | sf_cold | loop | loop.dc_loop_gain_db (dc_loop_gain_ends) | 78.22 (vin=0.15), 58.56 (vin=vdd-0.15) dB | at least 55 | met on the schematic (stretch) |
 | sf_cold | loop | loop.psrr_100k_db (psrr_100k) | 49.61 (vin=0.15), 46.5 (vin=vdd/2), 42.9 (vin=vdd-0.15) dB | at least 40 | met on the schematic (stretch) |
 | sf_cold | loop | loop.psrr_1m_db (psrr_1m) | 29.71 (vin=0.15), 26.6 (vin=vdd/2), 23.18 (vin=vdd-0.15) dB | at least 20 | met on the schematic (stretch) |
 | sf_cold | loop | loop.noise_10k_nv (input_noise) | 59.49 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
 | sf_cold | loop | loop.noise_10k_nv (input_noise_tt) | 59.49 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
-| sf_cold | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.0001501 (vin=vdd/2) mV | at most 1 | met on the schematic |
+| sf_cold | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.0004108 (vin=vdd/2) mV | at most 1 | met on the schematic |
 | sf_cold | startup | startup.out_over_vdd_mv (startup_over_vdd) | 0 mV | at most 100 | met on the schematic |
 | sf_cold | startup | startup.out_end_v (startup_final) | 0.1999 V | at least 0.197, at most 0.203 | met on the schematic |
 | sf_cold | loop | loop.pm_deg (input_regions_pm) | 77.07 (vin=0.45), 73.38 (vin=0.55), 69.42 (vin=0.65) deg | at least 55 | met on the schematic |
@@ -125,23 +125,23 @@ Run of commit 325d61b, 2026-12-26 02:18 UTC, on the extracted core (the drawn in
 | sf_cold | schmitt | schmitt.delay_ns (schmitt_delay) | 3.147 ns | at most 25 | met on the schematic |
 | sf_cold | schmitt | schmitt.idd_mid_ua (schmitt_current) | 1.757 uA | at most 5 | met on the schematic |
 | sf_hot | trim_step | trim_step.step_uv (trim_step) | 311.3, 311.2, 311.3, 311, 311.3, 311.2, 311.3, 310.2, 311.3, 311.2, 311.3, 311, 311.3, 311.3, 311.3, 311.5, 311.4, 311.5, 311.2, 311.5, 311.4, 311.5, 310.4, 311.5, 311.4, 311.5, 311.2, 311.5, 311.4, 311.4 uV | at least 200, at most 450 | met on the schematic |
-| sf_hot | wakeup | wakeup.wake_us (wakeup) | 0.4434 (vin=vdd/2), 0.3405 (vin=vdd/2), 0.4309 (vin=vdd/2), 0.5267 (vin=0.2), 0.5158 (vin=0.2), 0.4983 (vin=0.2) us | at most 2 | met on the schematic |
+| sf_hot | wakeup | wakeup.wake_us (wakeup) | 0.415 (vin=vdd/2), 0.3426 (vin=vdd/2), 0.4134 (vin=vdd/2), 0.5252 (vin=0.2), 0.5162 (vin=0.2), 0.4994 (vin=0.2) us | at most 2 | met on the schematic |
 | sf_hot | loop | loop.pm_deg (phase_margin) | 86.57 (vin=0.15), 71.53 (vin=vdd/2), 72.28 (vin=vdd-0.15) deg | at least 55 | met on the schematic |
 | sf_hot | loop | loop.ugb_mhz (ugb) | 14.04 (vin=0.15), 7.495 (vin=vdd/2), 5.015 (vin=vdd-0.15) MHz | at least 4 | met on the schematic |
 | sf_hot | startup | startup.settle_us (startup) | 0.01254 us | at most 2 | met on the schematic |
 | sf_hot | follower | follower.err_mv (follower_error) | 0.5393 mV | at most 3 | met on the schematic |
 | sf_hot | supply | supply.idd_ua (supply_current) | 241.4 uA | at most 400 | met on the schematic |
-| sf_hot | supply | supply.idd_off_ua (disabled_current) | 0.004087 uA | at most 1 | met on the schematic (stretch) |
-| sf_hot | loop | loop.op_diff_mv (op_seed_loop) | 0.003285 (vin=0.15), 0.2727 (vin=vdd/2), 0.01687 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
+| sf_hot | supply | supply.idd_off_ua (disabled_current) | 0.004088 uA | at most 1 | met on the schematic (stretch) |
+| sf_hot | loop | loop.op_diff_mv (op_seed_loop) | 0.003025 (vin=0.15), 0.2727 (vin=vdd/2), 0.01655 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
 | sf_hot | follower | follower.op_diff_mv (op_seed_follower) | 0.2728 mV | at most 1 | met on the schematic |
 | sf_hot | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.2727 mV | at most 1 | met on the schematic |
 | sf_hot | loop | loop.dc_loop_gain_db (dc_loop_gain_mid) | 72.46 (vin=vdd/2) dB | at least 80 | **missed on the schematic (stretch)** |
 | sf_hot | loop | loop.dc_loop_gain_db (dc_loop_gain_ends) | 69.61 (vin=0.15), 51.14 (vin=vdd-0.15) dB | at least 55 | **missed on the schematic (stretch)** |
 | sf_hot | loop | loop.psrr_100k_db (psrr_100k) | 46.12 (vin=0.15), 42.92 (vin=vdd/2), 37.88 (vin=vdd-0.15) dB | at least 40 | **missed on the schematic (stretch)** |
 | sf_hot | loop | loop.psrr_1m_db (psrr_1m) | 26.25 (vin=0.15), 23.02 (vin=vdd/2), 18.14 (vin=vdd-0.15) dB | at least 20 | **missed on the schematic (stretch)** |
-| sf_hot | loop | loop.noise_10k_nv (input_noise) | 72.68 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
-| sf_hot | loop | loop.noise_10k_nv (input_noise_tt) | 72.68 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
-| sf_hot | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.000411 (vin=vdd/2) mV | at most 1 | met on the schematic |
+| sf_hot | loop | loop.noise_10k_nv (input_noise) | 72.67 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
+| sf_hot | loop | loop.noise_10k_nv (input_noise_tt) | 72.67 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
+| sf_hot | loop | loop.noise_op_diff_mv (op_seed_noise) | 4.374e-06 (vin=vdd/2) mV | at most 1 | met on the schematic |
 | sf_hot | startup | startup.out_over_vdd_mv (startup_over_vdd) | 1.933e-35 mV | at most 100 | met on the schematic |
 | sf_hot | startup | startup.out_end_v (startup_final) | 0.1997 V | at least 0.197, at most 0.203 | met on the schematic |
 | sf_hot | loop | loop.pm_deg (input_regions_pm) | 75.93 (vin=0.45), 72.98 (vin=0.55), 73.16 (vin=0.65) deg | at least 55 | met on the schematic |
@@ -151,14 +151,14 @@ Run of commit 325d61b, 2026-12-26 02:18 UTC, on the extracted core (the drawn in
 | sf_hot | schmitt | schmitt.delay_ns (schmitt_delay) | 3.24 ns | at most 25 | met on the schematic |
 | sf_hot | schmitt | schmitt.idd_mid_ua (schmitt_current) | 1.827 uA | at most 5 | met on the schematic |
 | fs_cold | trim_step | trim_step.step_uv (trim_step) | 243, 243, 243, 242.9, 243, 243, 243, 242.3, 243, 243, 243, 242.9, 243, 243, 243, 243.1, 243.1, 243.1, 242.9, 243.1, 243.1, 243.1, 242.4, 243.1, 243.1, 243.1, 242.9, 243.1, 243, 243.1 uV | at least 200, at most 450 | met on the schematic |
-| fs_cold | wakeup | wakeup.wake_us (wakeup) | 0.6563 (vin=vdd/2), 0.3154 (vin=vdd/2), 0.6711 (vin=vdd/2), 0.6517 (vin=0.2), 0.5561 (vin=0.2), 0.6113 (vin=0.2) us | at most 2 | met on the schematic |
+| fs_cold | wakeup | wakeup.wake_us (wakeup) | 0.6592 (vin=vdd/2), 0.3154 (vin=vdd/2), 0.6741 (vin=vdd/2), 0.6503 (vin=0.2), 0.5557 (vin=0.2), 0.5299 (vin=0.2) us | at most 2 | met on the schematic |
 | fs_cold | loop | loop.pm_deg (phase_margin) | 81.5 (vin=0.15), 69.27 (vin=vdd/2), 68.8 (vin=vdd-0.15) deg | at least 55 | met on the schematic |
 | fs_cold | loop | loop.ugb_mhz (ugb) | 23.56 (vin=0.15), 11.28 (vin=vdd/2), 7.784 (vin=vdd-0.15) MHz | at least 4 | met on the schematic |
 | fs_cold | startup | startup.settle_us (startup) | 0.006762 us | at most 2 | met on the schematic |
 | fs_cold | follower | follower.err_mv (follower_error) | 0.3122 mV | at most 3 | met on the schematic |
 | fs_cold | supply | supply.idd_ua (supply_current) | 235.7 uA | at most 400 | met on the schematic |
-| fs_cold | supply | supply.idd_off_ua (disabled_current) | 0.001263 uA | at most 1 | met on the schematic (stretch) |
-| fs_cold | loop | loop.op_diff_mv (op_seed_loop) | 0.003613 (vin=0.15), 0.02338 (vin=vdd/2), 0.006787 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
+| fs_cold | supply | supply.idd_off_ua (disabled_current) | 0.001264 uA | at most 1 | met on the schematic (stretch) |
+| fs_cold | loop | loop.op_diff_mv (op_seed_loop) | 0.003709 (vin=0.15), 0.02338 (vin=vdd/2), 0.006749 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
 | fs_cold | follower | follower.op_diff_mv (op_seed_follower) | 0.02311 mV | at most 1 | met on the schematic |
 | fs_cold | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.02338 mV | at most 1 | met on the schematic |
 | fs_cold | loop | loop.dc_loop_gain_db (dc_loop_gain_mid) | 75.91 (vin=vdd/2) dB | at least 80 | **missed on the schematic (stretch)** |
@@ -167,8 +167,8 @@ Run of commit 325d61b, 2026-12-26 02:18 UTC, on the extracted core (the drawn in
 | fs_cold | loop | loop.psrr_1m_db (psrr_1m) | 27.83 (vin=0.15), 25.63 (vin=vdd/2), 22.12 (vin=vdd-0.15) dB | at least 20 | met on the schematic (stretch) |
 | fs_cold | loop | loop.noise_10k_nv (input_noise) | 62.55 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
 | fs_cold | loop | loop.noise_10k_nv (input_noise_tt) | 62.55 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
-| fs_cold | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.02336 (vin=vdd/2) mV | at most 1 | met on the schematic |
-| fs_cold | startup | startup.out_over_vdd_mv (startup_over_vdd) | 4.125e-37 mV | at most 100 | met on the schematic |
+| fs_cold | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.0236 (vin=vdd/2) mV | at most 1 | met on the schematic |
+| fs_cold | startup | startup.out_over_vdd_mv (startup_over_vdd) | 3.026e-22 mV | at most 100 | met on the schematic |
 | fs_cold | startup | startup.out_end_v (startup_final) | 0.1999 V | at least 0.197, at most 0.203 | met on the schematic |
 | fs_cold | loop | loop.pm_deg (input_regions_pm) | 81.65 (vin=0.45), 79.77 (vin=0.55), 74.18 (vin=0.65) deg | at least 55 | met on the schematic |
 | fs_cold | loop | loop.ugb_mhz (input_regions_ugb) | 19.38 (vin=0.45), 17.06 (vin=0.55), 15.05 (vin=0.65) MHz | at least 4 | met on the schematic |
@@ -177,23 +177,23 @@ Run of commit 325d61b, 2026-12-26 02:18 UTC, on the extracted core (the drawn in
 | fs_cold | schmitt | schmitt.delay_ns (schmitt_delay) | 2.998 ns | at most 25 | met on the schematic |
 | fs_cold | schmitt | schmitt.idd_mid_ua (schmitt_current) | 0.9189 uA | at most 5 | met on the schematic |
 | fs_hot | trim_step | trim_step.step_uv (trim_step) | 307.1, 307.2, 307.1, 307.2, 307.1, 307.2, 307.1, 306.8, 307.1, 307.2, 307.1, 307.3, 307.1, 307.2, 307.1, 309.7, 309.5, 309.7, 309.2, 309.7, 309.5, 309.7, 308.4, 309.7, 309.5, 309.7, 309.2, 309.7, 309.5, 309.7 uV | at least 200, at most 450 | met on the schematic |
-| fs_hot | wakeup | wakeup.wake_us (wakeup) | 0.4172 (vin=vdd/2), 0.2628 (vin=vdd/2), 0.4315 (vin=vdd/2), 0.5385 (vin=0.2), 0.5195 (vin=0.2), 0.5074 (vin=0.2) us | at most 2 | met on the schematic |
+| fs_hot | wakeup | wakeup.wake_us (wakeup) | 0.418 (vin=vdd/2), 0.2628 (vin=vdd/2), 0.4367 (vin=vdd/2), 0.5388 (vin=0.2), 0.5195 (vin=0.2), 0.5073 (vin=0.2) us | at most 2 | met on the schematic |
 | fs_hot | loop | loop.pm_deg (phase_margin) | 88.43 (vin=0.15), 70.8 (vin=vdd/2), 72.76 (vin=vdd-0.15) deg | at least 55 | met on the schematic |
 | fs_hot | loop | loop.ugb_mhz (ugb) | 14.52 (vin=0.15), 7.292 (vin=vdd/2), 4.445 (vin=vdd-0.15) MHz | at least 4 | met on the schematic |
 | fs_hot | startup | startup.settle_us (startup) | 0.01294 us | at most 2 | met on the schematic |
 | fs_hot | follower | follower.err_mv (follower_error) | 1.224 mV | at most 3 | met on the schematic |
 | fs_hot | supply | supply.idd_ua (supply_current) | 259.5 uA | at most 400 | met on the schematic |
 | fs_hot | supply | supply.idd_off_ua (disabled_current) | 0.2375 uA | at most 1 | met on the schematic (stretch) |
-| fs_hot | loop | loop.op_diff_mv (op_seed_loop) | 0.01589 (vin=0.15), 0.01491 (vin=vdd/2), 0.01104 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
+| fs_hot | loop | loop.op_diff_mv (op_seed_loop) | 0.01581 (vin=0.15), 0.01483 (vin=vdd/2), 0.01109 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
 | fs_hot | follower | follower.op_diff_mv (op_seed_follower) | 0.01461 mV | at most 1 | met on the schematic |
-| fs_hot | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.01491 mV | at most 1 | met on the schematic |
+| fs_hot | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.01483 mV | at most 1 | met on the schematic |
 | fs_hot | loop | loop.dc_loop_gain_db (dc_loop_gain_mid) | 66.4 (vin=vdd/2) dB | at least 80 | **missed on the schematic (stretch)** |
 | fs_hot | loop | loop.dc_loop_gain_db (dc_loop_gain_ends) | 62.24 (vin=0.15), 46.23 (vin=vdd-0.15) dB | at least 55 | **missed on the schematic (stretch)** |
 | fs_hot | loop | loop.psrr_100k_db (psrr_100k) | 46.17 (vin=0.15), 42.72 (vin=vdd/2), 36.36 (vin=vdd-0.15) dB | at least 40 | **missed on the schematic (stretch)** |
 | fs_hot | loop | loop.psrr_1m_db (psrr_1m) | 26.31 (vin=0.15), 22.82 (vin=vdd/2), 16.87 (vin=vdd-0.15) dB | at least 20 | **missed on the schematic (stretch)** |
-| fs_hot | loop | loop.noise_10k_nv (input_noise) | 76.25 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
-| fs_hot | loop | loop.noise_10k_nv (input_noise_tt) | 76.25 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
-| fs_hot | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.01467 (vin=vdd/2) mV | at most 1 | met on the schematic |
+| fs_hot | loop | loop.noise_10k_nv (input_noise) | 76.23 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
+| fs_hot | loop | loop.noise_10k_nv (input_noise_tt) | 76.23 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
+| fs_hot | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.01474 (vin=vdd/2) mV | at most 1 | met on the schematic |
 | fs_hot | startup | startup.out_over_vdd_mv (startup_over_vdd) | 0 mV | at most 100 | met on the schematic |
 | fs_hot | startup | startup.out_end_v (startup_final) | 0.1994 V | at least 0.197, at most 0.203 | met on the schematic |
 | fs_hot | loop | loop.pm_deg (input_regions_pm) | 79.79 (vin=0.45), 75.85 (vin=0.55), 73.01 (vin=0.65) deg | at least 55 | met on the schematic |
@@ -203,24 +203,24 @@ Run of commit 325d61b, 2026-12-26 02:18 UTC, on the extracted core (the drawn in
 | fs_hot | schmitt | schmitt.delay_ns (schmitt_delay) | 3.424 ns | at most 25 | met on the schematic |
 | fs_hot | schmitt | schmitt.idd_mid_ua (schmitt_current) | 1.145 uA | at most 5 | met on the schematic |
 | ff_hot_rc_high | trim_step | trim_step.step_uv (trim_step) | 315.7, 319.8, 314.7, 314.6, 314.7, 314.7, 314.1, 314.7, 314.7, 314.6, 314.7, 314.7, 316.1, 316, 316.1, 315.8, 316.1, 316, 316, 315.2, 316, 316, 316, 315.8, 316, 316, 316 uV | at least 200, at most 450 | met on the schematic |
-| ff_hot_rc_high | wakeup | wakeup.wake_us (wakeup) | 0.6687 (vin=vdd/2), 0.2991 (vin=vdd/2), 0.6696 (vin=vdd/2), 0.4959 (vin=0.2), 0.5332 (vin=0.2), 0.6474 (vin=0.2) us | at most 2 | met on the schematic |
+| ff_hot_rc_high | wakeup | wakeup.wake_us (wakeup) | 0.6615 (vin=vdd/2), 0.299 (vin=vdd/2), 0.6624 (vin=vdd/2), 0.4959 (vin=0.2), 0.5332 (vin=0.2), 0.6471 (vin=0.2) us | at most 2 | met on the schematic |
 | ff_hot_rc_high | loop | loop.pm_deg (phase_margin) | 89.43 (vin=0.15), 78.29 (vin=vdd/2), 78.69 (vin=vdd-0.15) deg | at least 55 | met on the schematic |
 | ff_hot_rc_high | loop | loop.ugb_mhz (ugb) | 17.45 (vin=0.15), 7.629 (vin=vdd/2), 4.453 (vin=vdd-0.15) MHz | at least 4 | met on the schematic |
 | ff_hot_rc_high | startup | startup.settle_us (startup) | 0.01826 us | at most 2 | met on the schematic |
 | ff_hot_rc_high | follower | follower.err_mv (follower_error) | 0.9494 mV | at most 3 | met on the schematic |
 | ff_hot_rc_high | supply | supply.idd_ua (supply_current) | 267.3 uA | at most 400 | met on the schematic |
 | ff_hot_rc_high | supply | supply.idd_off_ua (disabled_current) | 0.08211 uA | at most 1 | met on the schematic (stretch) |
-| ff_hot_rc_high | loop | loop.op_diff_mv (op_seed_loop) | 0.006134 (vin=0.15), 0.006171 (vin=vdd/2), 0.005972 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
+| ff_hot_rc_high | loop | loop.op_diff_mv (op_seed_loop) | 0.00607 (vin=0.15), 0.005848 (vin=vdd/2), 0.005783 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
 | ff_hot_rc_high | follower | follower.op_diff_mv (op_seed_follower) | 0.00548 mV | at most 1 | met on the schematic |
-| ff_hot_rc_high | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.006171 mV | at most 1 | met on the schematic |
+| ff_hot_rc_high | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.005848 mV | at most 1 | met on the schematic |
 | ff_hot_rc_high | loop | loop.dc_loop_gain_db (dc_loop_gain_mid) | 69.18 (vin=vdd/2) dB | at least 80 | **missed on the schematic (stretch)** |
 | ff_hot_rc_high | loop | loop.dc_loop_gain_db (dc_loop_gain_ends) | 64.43 (vin=0.15), 47.86 (vin=vdd-0.15) dB | at least 55 | **missed on the schematic (stretch)** |
 | ff_hot_rc_high | loop | loop.psrr_100k_db (psrr_100k) | 45.25 (vin=0.15), 42.29 (vin=vdd/2), 36.13 (vin=vdd-0.15) dB | at least 40 | **missed on the schematic (stretch)** |
 | ff_hot_rc_high | loop | loop.psrr_1m_db (psrr_1m) | 25.45 (vin=0.15), 22.47 (vin=vdd/2), 16.58 (vin=vdd-0.15) dB | at least 20 | **missed on the schematic (stretch)** |
-| ff_hot_rc_high | loop | loop.noise_10k_nv (input_noise) | 71.2 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
-| ff_hot_rc_high | loop | loop.noise_10k_nv (input_noise_tt) | 71.2 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
-| ff_hot_rc_high | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.005363 (vin=vdd/2) mV | at most 1 | met on the schematic |
-| ff_hot_rc_high | startup | startup.out_over_vdd_mv (startup_over_vdd) | 1.756e-26 mV | at most 100 | met on the schematic |
+| ff_hot_rc_high | loop | loop.noise_10k_nv (input_noise) | 71.17 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
+| ff_hot_rc_high | loop | loop.noise_10k_nv (input_noise_tt) | 71.17 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
+| ff_hot_rc_high | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.00565 (vin=vdd/2) mV | at most 1 | met on the schematic |
+| ff_hot_rc_high | startup | startup.out_over_vdd_mv (startup_over_vdd) | 1.755e-26 mV | at most 100 | met on the schematic |
 | ff_hot_rc_high | startup | startup.out_end_v (startup_final) | 0.1996 V | at least 0.197, at most 0.203 | met on the schematic |
 | ff_hot_rc_high | loop | loop.pm_deg (input_regions_pm) | 79.44 (vin=0.45), 77.17 (vin=0.55), 78.86 (vin=0.65) deg | at least 55 | met on the schematic |
 | ff_hot_rc_high | loop | loop.ugb_mhz (input_regions_ugb) | 17.36 (vin=0.45), 15.44 (vin=0.55), 11.2 (vin=0.65) MHz | at least 4 | met on the schematic |
@@ -229,24 +229,24 @@ Run of commit 325d61b, 2026-12-26 02:18 UTC, on the extracted core (the drawn in
 | ff_hot_rc_high | schmitt | schmitt.delay_ns (schmitt_delay) | 2.774 ns | at most 25 | met on the schematic |
 | ff_hot_rc_high | schmitt | schmitt.idd_mid_ua (schmitt_current) | 2.704 uA | at most 5 | met on the schematic |
 | ss_cold_rc_low | trim_step | trim_step.step_uv (trim_step) | 248.9, 248.7, 248.7, 248.4, 248.6, 248.5, 248.5, 247.3, 248.4, 248.3, 248.3, 248, 248.3, 248.2, 248.2, 248.2, 248.2, 248.2, 248, 248.2, 248.2, 248.3, 247.2, 248.3, 248.3, 248.4, 248.2, 248.5, 248.5, 248.6 uV | at least 200, at most 450 | met on the schematic |
-| ss_cold_rc_low | wakeup | wakeup.wake_us (wakeup) | 0.7789 (vin=vdd/2), 0.3082 (vin=vdd/2), 0.777 (vin=vdd/2), 0.7366 (vin=0.2), 0.5557 (vin=0.2), 0.7361 (vin=0.2) us | at most 2 | met on the schematic |
+| ss_cold_rc_low | wakeup | wakeup.wake_us (wakeup) | 0.782 (vin=vdd/2), 0.3083 (vin=vdd/2), 0.7804 (vin=vdd/2), 0.7399 (vin=0.2), 0.5557 (vin=0.2), 0.7392 (vin=0.2) us | at most 2 | met on the schematic |
 | ss_cold_rc_low | loop | loop.pm_deg (phase_margin) | 80.1 (vin=0.15), 62.36 (vin=vdd/2), 61.74 (vin=vdd-0.15) deg | at least 55 | met on the schematic |
 | ss_cold_rc_low | loop | loop.ugb_mhz (ugb) | 19.57 (vin=0.15), 10.8 (vin=vdd/2), 8.35 (vin=vdd-0.15) MHz | at least 4 | met on the schematic |
 | ss_cold_rc_low | startup | startup.settle_us (startup) | 0 us | at most 2 | met on the schematic |
 | ss_cold_rc_low | follower | follower.err_mv (follower_error) | 0.3312 mV | at most 3 | met on the schematic |
 | ss_cold_rc_low | supply | supply.idd_ua (supply_current) | 215.7 uA | at most 400 | met on the schematic |
-| ss_cold_rc_low | supply | supply.idd_off_ua (disabled_current) | 0.001173 uA | at most 1 | met on the schematic (stretch) |
-| ss_cold_rc_low | loop | loop.op_diff_mv (op_seed_loop) | 0.006908 (vin=0.15), 0.2586 (vin=vdd/2), 0.009511 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
+| ss_cold_rc_low | supply | supply.idd_off_ua (disabled_current) | 0.001174 uA | at most 1 | met on the schematic (stretch) |
+| ss_cold_rc_low | loop | loop.op_diff_mv (op_seed_loop) | 0.00697 (vin=0.15), 0.2584 (vin=vdd/2), 0.009276 (vin=vdd-0.15) mV | at most 1 | met on the schematic |
 | ss_cold_rc_low | follower | follower.op_diff_mv (op_seed_follower) | 0.2581 mV | at most 1 | met on the schematic |
-| ss_cold_rc_low | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.2586 mV | at most 1 | met on the schematic |
+| ss_cold_rc_low | trim_step | trim_step.op_diff_mv (op_seed_trim_step) | 0.2584 mV | at most 1 | met on the schematic |
 | ss_cold_rc_low | loop | loop.dc_loop_gain_db (dc_loop_gain_mid) | 75.46 (vin=vdd/2) dB | at least 80 | **missed on the schematic (stretch)** |
 | ss_cold_rc_low | loop | loop.dc_loop_gain_db (dc_loop_gain_ends) | 79.09 (vin=0.15), 57.46 (vin=vdd-0.15) dB | at least 55 | met on the schematic (stretch) |
 | ss_cold_rc_low | loop | loop.psrr_100k_db (psrr_100k) | 49.14 (vin=0.15), 46.35 (vin=vdd/2), 43.29 (vin=vdd-0.15) dB | at least 40 | met on the schematic (stretch) |
 | ss_cold_rc_low | loop | loop.psrr_1m_db (psrr_1m) | 29.2 (vin=0.15), 26.39 (vin=vdd/2), 23.44 (vin=vdd-0.15) dB | at least 20 | met on the schematic (stretch) |
 | ss_cold_rc_low | loop | loop.noise_10k_nv (input_noise) | 64 (vin=vdd/2) nV/rtHz | at most 45 | **missed on the schematic (stretch)** |
 | ss_cold_rc_low | loop | loop.noise_10k_nv (input_noise_tt) | 64 (vin=vdd/2) nV/rtHz | at most 30 | **missed on the schematic (stretch)** |
-| ss_cold_rc_low | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.0003873 (vin=vdd/2) mV | at most 1 | met on the schematic |
-| ss_cold_rc_low | startup | startup.out_over_vdd_mv (startup_over_vdd) | 0 mV | at most 100 | met on the schematic |
+| ss_cold_rc_low | loop | loop.noise_op_diff_mv (op_seed_noise) | 0.0001188 (vin=vdd/2) mV | at most 1 | met on the schematic |
+| ss_cold_rc_low | startup | startup.out_over_vdd_mv (startup_over_vdd) | 1.2e-22 mV | at most 100 | met on the schematic |
 | ss_cold_rc_low | startup | startup.out_end_v (startup_final) | 0.1999 V | at least 0.197, at most 0.203 | met on the schematic |
 | ss_cold_rc_low | loop | loop.pm_deg (input_regions_pm) | 74.79 (vin=0.45), 70.32 (vin=0.55), 65 (vin=0.65) deg | at least 55 | met on the schematic |
 | ss_cold_rc_low | loop | loop.ugb_mhz (input_regions_ugb) | 16.64 (vin=0.45), 14.86 (vin=0.55), 12.95 (vin=0.65) MHz | at least 4 | met on the schematic |

@@ -79,7 +79,7 @@ low).
 
 ## Electrical characteristics
 
-Every figure in this section comes from the CI run of c84c614 (2026-12-25) on the extracted
+Every figure in this section comes from the CI run of eba5f84 (2026-12-26) on the extracted
 core, unless its row says schematic. The extracted core is the drawn input stage and trim DAC
 extracted from their layout with their wiring capacitance, the other leaf cells as schematics
 with estimated wire loads, and the controller as the kit's standard-cell transistor netlists.
@@ -92,25 +92,28 @@ several. A dash means that the bench does not run there.
 
 | parameter | condition | min | typ | max | unit | limit | netlist, bench |
 |---|---|---|---|---|---|---|---|
-| supply current, enabled | EN high, lock high, code 0, IN+ at VDD/2 | - | 163.8 | 184.7 (ff_hot) | uA | 400 at tt | extracted core, supply (tt, ff_hot) |
-| supply current, disabled | EN low, lock high, largest of IN+ at 0.15 V, VDD/2 and VDD-0.15 V and of IN- at either rail with the gate open | - | 0.006 | 0.994 (ff_hot) | uA | 1 at ff_hot (stretch) | extracted core, supply (tt, ff_hot) |
-| untrimmed offset, sigma | IN+ at VDD/2, code 0, 40 mismatch seeds | - | 800 | - | uV | none | extracted core, trim (tt) |
-| offset at code -15 | IN+ at VDD/2, no mismatch | -5.53 (ff_hot) | -4.43 | -3.89 (ss_cold) | mV | | extracted core, trim_step |
-| offset at code +15 | IN+ at VDD/2, no mismatch | 3.52 (ss_cold) | 3.90 | 3.95 (ff_hot) | mV | | extracted core, trim_step |
-| trim step | each of the 30 steps from code -15 to +15, IN+ at VDD/2 (typ: mean at tt) | 245.7 (ss_cold) | 277.7 | 318.9 (ff_hot) | uV | 200 to 450, every step | extracted core, trim_step |
-| trimmed offset, code on the pins | IN+ at VDD/2, 40 mismatch seeds, each seed's code from the two-point rule below, lock high | 0.31 | 123.9 (40 of 40 within 250) | 123.9 | uV | 38 of 40 within 250 | extracted core, trim (tt) |
-| trimmed offset, tester procedure | the whole procedure in transient, 2 mismatch seeds at each corner | 0.2 | 4.1 | 143.0 (ff_hot) | uV | 250 | extracted core, tester |
-| trimmed offset drift | 0 to 70 C, 40 mismatch seeds | 0.06 | 4.77 | 4.77 | uV/C | 2 (stretch, missed) | extracted core, trim (tt) |
-| follower error, \|OUT - IN+\| | IN+ from 0.15 V to VDD-0.15 V, code 0, no mismatch | 0.47 (ss_cold) | 0.71 | 1.73 (ff_hot) | mV | 3 | extracted core, follower |
-| unity-gain bandwidth | IN+ at VDD/2 | 7.67 (ff_hot) | 9.05 | 11.13 (ss_cold) | MHz | | extracted core, loop |
-| unity-gain bandwidth | IN+ at 0.15 V, VDD/2 and VDD-0.15 V | 4.89 (ff_hot, VDD-0.15 V) | 6.37 | 22.5 (ss_cold, 0.15 V) | MHz | 4 | extracted core, loop |
-| phase margin | IN+ at 0.15 V, VDD/2 and VDD-0.15 V | 59.3 (ff_hot, VDD/2) | 63.1 | 76.6 (tt, 0.15 V) | deg | 55 | extracted core, loop |
-| phase margin | ss_cold, IN+ at 0.45, 0.55 and 0.65 V (the pairs' handover) | 66.9 | - | 71.9 | deg | 55 | extracted core, loop (ss_cold) |
-| DC loop gain | IN+ at VDD/2 | 62.4 (ff_hot) | 69.3 | 71.2 (ss_cold) | dB | 80 (stretch, missed) | extracted core, loop |
-| DC loop gain | IN+ at 0.15 V and VDD-0.15 V | 45.4 (ff_hot, VDD-0.15 V) | 51.6 | 75.1 (ss_cold, 0.15 V) | dB | 55 (stretch, missed) | extracted core, loop |
-| input noise density, estimate | IN+ at VDD/2, 10 kHz, .noise of the whole buffer in unity gain, with the bench's 1 kohm source | 57.5 (ss_cold) | 66.3 | 78.4 (ff_hot) | nV/rtHz | | extracted core, model |
-| wake-up time | EN rising to OUT within 1 mV of final, codes -15, 0 and +15, IN+ at VDD/2 and 0.2 V | 0.225 | 0.566 | 0.637 (ff_hot, VDD/2, +15) | us | 2 | extracted core, wakeup |
+| supply current, enabled | EN high, lock high, code 0, IN+ at VDD/2 | - | 246.6 | 267.4 (ff_hot) | uA | 400 at tt | extracted core, supply (tt, ff_hot) |
+| supply current, disabled | EN low, lock high, largest of IN+ at 0.15 V, VDD/2 and VDD-0.15 V and of IN- at either rail with the gate open | - | 0.0016 | 0.082 (ff_hot) | uA | 1 at ff_hot (stretch) | extracted core, supply (tt, ff_hot) |
+| untrimmed offset, sigma | IN+ at VDD/2, code 0, 40 mismatch seeds | - | 896 | - | uV | none | extracted core, trim (tt) |
+| offset at code -15 | IN+ at VDD/2, no mismatch | -5.07 (ff_hot) | -4.30 | -3.80 (ss_cold) | mV | | extracted core, trim_step |
+| offset at code +15 | IN+ at VDD/2, no mismatch | 3.61 (ss_cold) | 4.02 | 4.42 (ff_hot) | mV | | extracted core, trim_step |
+| trim step | each of the 30 steps from code -15 to +15, IN+ at VDD/2 (typ: mean at tt) | 245.9 (ss_cold) | 277.6 | 320.7 (ff_hot) | uV | 200 to 450, every step | extracted core, trim_step |
+| trimmed offset, code on the pins | IN+ at VDD/2, 40 mismatch seeds, each seed's code from the two-point rule below, lock high | 2.42 | 138.6 (40 of 40 within 250) | 138.6 | uV | 38 of 40 within 250 | extracted core, trim (tt) |
+| trimmed offset, tester procedure | the whole procedure in transient, 2 mismatch seeds at each corner | 33.1 | 57.1 | 119.0 (ss_cold) | uV | 250 | extracted core, tester |
+| trimmed offset drift | 0 to 70 C, 40 mismatch seeds | 0.004 | 2.71 | 2.71 | uV/C | 2 (stretch, missed) | extracted core, trim (tt) |
+| follower error, \|OUT - IN+\| | IN+ from 0.15 V to VDD-0.15 V, code 0, no mismatch | 0.26 (ss_cold) | 0.43 | 0.94 (ff_hot) | mV | 3 | extracted core, follower |
+| unity-gain bandwidth | IN+ at VDD/2 | 7.59 (ff_hot) | 9.02 | 12.03 (ss_cold) | MHz | | extracted core, loop |
+| unity-gain bandwidth | IN+ at 0.15 V, VDD/2 and VDD-0.15 V | 4.72 (ff_hot, VDD-0.15 V) | 6.11 | 29.5 (ss_cold, 0.15 V) | MHz | 4 | extracted core, loop |
+| phase margin | IN+ at 0.15 V, VDD/2 and VDD-0.15 V | 65.8 (ff_hot, VDD/2) | 71.5 | 89.5 (tt, 0.15 V) | deg | 55 | extracted core, loop |
+| phase margin | ss_cold, IN+ at 0.45, 0.55 and 0.65 V (the pairs' handover) | 76.1 | - | 79.6 | deg | 55 | extracted core, loop (ss_cold) |
+| DC loop gain | IN+ at VDD/2 | 69.8 (ff_hot) | 74.3 | 76.1 (ss_cold) | dB | 80 (stretch, missed) | extracted core, loop |
+| DC loop gain | IN+ at 0.15 V and VDD-0.15 V | 46.6 (ff_hot, VDD-0.15 V) | 53.5 | 78.7 (ss_cold, 0.15 V) | dB | 55 (stretch, missed) | extracted core, loop |
+| PSRR from VDD, closed loop, 100 kHz | IN+ at 0.15 V, VDD/2 and VDD-0.15 V | 36.9 (ff_hot, VDD-0.15 V) | 39.6 | 47.3 (ss_cold, 0.15 V) | dB | 40 (stretch, missed) | extracted core, loop |
+| PSRR from VDD, closed loop, 1 MHz | the same | 17.4 (ff_hot, VDD-0.15 V) | 19.8 | 27.4 (ss_cold, 0.15 V) | dB | 20 (stretch, missed) | extracted core, loop |
+| input noise density, estimate | IN+ at VDD/2, 10 kHz, .noise of the whole buffer in unity gain, with the bench's 1 kohm source | 58.4 (ss_cold) | 67.2 | 78.7 (ff_hot) | nV/rtHz | 45, 30 at tt (stretch, missed) | extracted core, loop |
+| wake-up time | EN rising to OUT within 1 mV of final, codes -15, 0 and +15, IN+ at VDD/2 and 0.2 V | 0.222 | 0.555 | 0.601 (ss_cold, 0.2 V, +15) | us | 2 | extracted core, wakeup |
 | start-up time | VDD, bias supply and EN ramped together over 10 us, IN+ at 0.2 V, OUT within 1 mV of final after VDD is up | 0.008 | 0.012 | 0.012 | us | 2 | extracted core, startup |
+| output-stage quiescent current | IN+ at VDD/2, code 0 | 134.8 (ss_cold) | 164.4 | 184.4 (ff_hot) | uA | | extracted core, oppoint |
 | feedback gate on-resistance | largest over 0.15 V to VDD-0.15 V | 0.32 (ff_hot) | 0.41 | 0.85 (ss_cold) | kohm | 2 | schematic, fb_gate |
 | feedback gate capacitance at IN- | | 40.1 | 40.1 | 40.6 | fF | 800 | schematic, fb_gate |
 | Schmitt trigger thresholds | IN rising / falling | 1.05 / 0.62 (ss_cold) | 1.09 / 0.71 | 1.14 / 0.79 (ff_hot) | V | | schematic, schmitt |
@@ -118,7 +121,7 @@ several. A dash means that the bench does not run there.
 | Schmitt trigger delay | 5 ns input edges, 10 fF load | 2.77 | 2.97 | 3.23 (ss_cold) | ns | 25 | schematic, schmitt |
 | Schmitt trigger current, each | lock low, EN high, input at VDD/2 | 0.99 (ss_cold) | 1.81 | 2.70 (ff_hot) | uA | 5 | schematic, schmitt |
 
-In the start-up run OUT ends at 0.1989 to 0.1999 V for IN+ at 0.2 V and never rises above VDD.
+In the start-up run OUT ends at 0.1997 to 0.1999 V for IN+ at 0.2 V and never rises above VDD.
 The supply-current rows are taken with lock high, so they hold for a locked part. A part with
 lock low and EN high also runs its two Schmitt triggers, which adds up to twice the Schmitt
 trigger current above.
@@ -130,7 +133,7 @@ pins read code 0 while it works. It measures the offset, shifts a code in throug
 measures again, and from the two readings computes the code to burn. Every pass of the
 procedure starts from EN low. The controller holds a shifted code until EN falls, and an aborted
 shift would leave it waiting for code bits, so EN low is the one clean starting point. The
-figures in this section come from the CI run of c84c614, extracted core.
+figures in this section come from the CI run of eba5f84, extracted core.
 
 ### Entering test mode and shifting a code
 
@@ -201,15 +204,15 @@ stops without a decision.
 
 Two examples from the tester bench:
 
-- tt, seed 1: Vos(0) = -1148.8 uV gives c1 = 4. Vos(4) = -4.1 uV, so s = 286.2 uV and
-  |Vos(4)| is below s/2. Code +4 is kept, in two passes.
-- ff_hot, seed 1: Vos(0) = -2089.8 uV gives c1 = 8. Vos(8) = +565.2 uV, so s = 331.9 uV and
-  |Vos(8)| is above s/2. c2 = 8 + round(-1.70) = 6 gives Vos(6) = -116.8 uV, a step of
-  328.8 uV. Code +6 is kept, in three passes.
+- tt, seed 1: Vos(0) = +1164.0 uV gives c1 = -4. Vos(-4) = +57.1 uV, so s = 276.7 uV and
+  |Vos(-4)| is below s/2. Code -4 is kept, in two passes.
+- ff_hot, seed 1: Vos(0) = +1056.7 uV gives c1 = -4. Vos(-4) = -202.5 uV, so s = 314.8 uV and
+  |Vos(-4)| is above s/2. c2 = -4 + round(0.64) = -3 gives Vos(-3) = +89.2 uV, a step of
+  322.5 uV. Code -3 is kept, in three passes.
 
 The code-shift bench enters codes +15, -15 and -10 at 10 MHz at every corner. Each code is its
 own run, which starts from EN low. All three were held on the controller's code nets without
-error, and the offset moved by 248.6 to 319.1 uV per code, in line with the trim step.
+error, and the offset moved by 248.6 to 317.1 uV per code, in line with the trim step.
 
 ### Burning the lock
 
@@ -223,12 +226,12 @@ and EXIT sequence into a locked part at every corner and sees no change of the c
 
 EN high enables the buffer. With EN low every internal node is driven to a rail, the controller
 is reset and the trim DAC is off. In the float bench the EN-low state reached from all nodes low
-and from all nodes high differs by at most 0.34 mV on any node (limit 10 mV). The pins are as
+and from all nodes high differs by at most 0.37 mV on any node (limit 10 mV). The pins are as
 follows with EN low:
 
 | pin | state with EN low |
 |---|---|
-| VDD, VSS | supplies. The disabled current is 0.006 uA at tt and 0.994 uA at ff_hot. |
+| VDD, VSS | supplies. The disabled current is 0.0016 uA at tt and 0.082 uA at ff_hot (0.24 uA at fs, 1.71 V, 85 C in the crossings run). Standard-VT headers in the sources of the output PMOS and its diode stack cut the lvt PMOS leakage into OUT. |
 | IBIAS | still sinks the 10 uA through its NMOS diode. This current is not part of the disabled current. |
 | EN | low |
 | INP, INN | high impedance. Both input pairs are off and the Schmitt triggers are disabled with their outputs low. |
@@ -245,27 +248,26 @@ same run measured before the entry. Both times run from EN crossing VDD/2 at the
 
 | corner | code nets below 0.3 VDD after EN falls | OUT within 1 mV of its code-0 value after EN rises |
 |---|---|---|
-| tt | 7.9 ns | 0.298 us |
-| ss_cold | 11.6 ns | 0.317 us |
-| ff_hot | 5.6 ns | 0.223 us |
+| tt | 21.0 ns | 0.295 us |
+| ss_cold | 27.8 ns | 0.354 us |
+| ff_hot | 16.4 ns | 0.221 us |
 | limit | 100 ns | 2 us |
 
-These figures come from `signoff sim signoff/sika_rail.toml codeshift --at shift=2` at each
-corner on the tree of commit aea2fe9 (extracted core), not from a CI run. The code nets stay at 0
-after EN rises at every corner.
+These figures come from the CI run of eba5f84 (extracted core). The code nets stay at 0 after EN
+rises at every corner.
 
 The wake-up time runs from EN rising to OUT's last entry within 1 mV of its final value. The
 wakeup bench starts from the EN-low state with the code on the pins and lock high (CI run of
-c84c614, extracted core).
+eba5f84, extracted core).
 
 | corner | IN+ | code -15 | code 0 | code +15 |
 |---|---|---|---|---|
-| tt | VDD/2 | 0.455 us | 0.288 us | 0.448 us |
-| tt | 0.2 V | 0.566 us | 0.537 us | 0.522 us |
-| ss_cold | VDD/2 | 0.378 us | 0.308 us | 0.408 us |
-| ss_cold | 0.2 V | 0.604 us | 0.597 us | 0.591 us |
-| ff_hot | VDD/2 | 0.633 us | 0.225 us | 0.637 us |
-| ff_hot | 0.2 V | 0.556 us | 0.466 us | 0.444 us |
+| tt | VDD/2 | 0.432 us | 0.283 us | 0.426 us |
+| tt | 0.2 V | 0.555 us | 0.542 us | 0.523 us |
+| ss_cold | VDD/2 | 0.391 us | 0.346 us | 0.413 us |
+| ss_cold | 0.2 V | 0.599 us | 0.600 us | 0.601 us |
+| ff_hot | VDD/2 | 0.587 us | 0.222 us | 0.586 us |
+| ff_hot | 0.2 V | 0.548 us | 0.472 us | 0.460 us |
 
 At tt and ff_hot the codes of +15 and -15 wake more slowly at VDD/2, because the DAC's gate
 line carries the wiring of the drawn DAC and closes its last millivolts with a tail of about
@@ -279,18 +281,18 @@ settling and noise. Each quantity is one function with the symbols of the design
 parameters come from short block runs at the corner, which the model bench makes itself
 through the same kit models and netlists as the other benches, and the bench then runs the
 whole buffer's wake-up at that corner and compares the two. The model's figures below come
-from the model bench at tt, ss_cold and ff_hot in the CI run of c84c614, extracted core.
+from the model bench at tt, ss_cold and ff_hot in the CI run of eba5f84, extracted core.
 
 | parameter | block run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| offset step per code, (Vos(+15) - Vos(-15)) / 30 | input stage, DAC, summing stage at EN high, output stage's inputs held | 275.4 uV | 245.1 uV | 313.7 uV |
-| bias lines settled within 2 % (PCAS the slowest) | bias, summing and output stages from EN low, XP and XN held | 0.272 us | 0.305 us | 0.244 us |
-| DAC's share within 1 mV, code +15, IN+ at VDD/2 | bias, decoder, DAC and input stage from EN low (dac_line) | 0.457 us | 0.353 us | 0.609 us |
-| p-pair tail at half its final current, IN+ at 0.2 V | the same run at 0.2 V | 0.399 us | 0.439 us | 0.368 us |
+| offset step per code, (Vos(+15) - Vos(-15)) / 30 | input stage, DAC, summing stage at EN high, output stage's inputs held | 275.4 uV | 245.1 uV | 313.5 uV |
+| bias lines settled within 2 % (PCAS the slowest) | bias, summing and output stages from EN low, XP and XN held | 0.275 us | 0.311 us | 0.247 us |
+| DAC's share within 1 mV, code +15, IN+ at VDD/2 | bias, decoder, DAC and input stage from EN low (dac_line) | 0.396 us | 0.356 us | 0.574 us |
+| p-pair tail at half its final current, IN+ at 0.2 V | the same run at 0.2 V | 0.396 us | 0.436 us | 0.363 us |
 | lowest input the n-pair follows alone (switch held off) | input stage, DC sweep | 0.424 V | 0.491 V | 0.366 V |
-| compensation capacitor Cc (each of two) | the output stage's MIM capacitor as drawn | 1.166 pF | 1.311 pF | 1.030 pF |
-| loop at VDD/2: integrator, doublet zero and pole, output pole | the loop bench's return ratio, fitted | 8.30, 4.34, 8.90, 9.33 MHz | 9.12, 4.41, 10.43, 10.43 MHz | 7.56, 3.86, 7.54, 7.54 MHz |
-| loop at 0.2 V | the same | 10.66, 6.10, 17.46, 17.46 MHz | 11.54, 5.34, 18.50, 18.50 MHz | 11.23, 6.31, 14.91, 15.64 MHz |
+| compensation capacitor Cc (each of two) | the output stage's MIM capacitor as drawn | 1.265 pF | 1.421 pF | 1.117 pF |
+| loop at VDD/2: integrator, doublet zero and pole, output pole | the loop bench's return ratio, fitted | 7.83, 5.00, 11.26, 11.81 MHz | 8.65, 4.77, 13.64, 13.64 MHz | 7.18, 4.41, 8.61, 9.03 MHz |
+| loop at 0.2 V | the same | 10.09, 6.46, 22.38, 22.38 MHz | 10.97, 5.19, 21.75, 22.81 MHz | 10.59, 7.36, 20.08, 20.08 MHz |
 
 The wake-up envelope works like this. After EN rises OUT is not driven until the signal path's
 slowest bias line has settled, and the load holds it at VDD/2. Below the n-pair's lowest input
@@ -301,31 +303,30 @@ The wake-up ends when OUT stays within 1 mV of its final value.
 
 | corner | IN+ | code -15 model / transistors | code 0 | code +15 |
 |---|---|---|---|---|
-| tt | VDD/2 | 0.475 / 0.455 us | 0.272 / 0.288 us | 0.477 / 0.448 us |
-| tt | 0.2 V | 0.573 / 0.566 us | 0.545 / 0.537 us | 0.527 / 0.522 us |
-| ss_cold | VDD/2 | 0.371 / 0.378 us | 0.305 / 0.308 us | 0.371 / 0.408 us |
-| ss_cold | 0.2 V | 0.617 / 0.604 us | 0.609 / 0.597 us | 0.602 / 0.591 us |
-| ff_hot | VDD/2 | 0.617 / 0.633 us | 0.244 / 0.225 us | 0.625 / 0.637 us |
-| ff_hot | 0.2 V | 0.561 / 0.556 us | 0.492 / 0.466 us | 0.464 / 0.444 us |
+| tt | VDD/2 | 0.425 / 0.432 us | 0.275 / 0.283 us | 0.426 / 0.426 us |
+| tt | 0.2 V | 0.571 / 0.555 us | 0.551 / 0.542 us | 0.537 / 0.523 us |
+| ss_cold | VDD/2 | 0.371 / 0.391 us | 0.311 / 0.346 us | 0.371 / 0.413 us |
+| ss_cold | 0.2 V | 0.620 / 0.599 us | 0.620 / 0.600 us | 0.621 / 0.601 us |
+| ff_hot | VDD/2 | 0.586 / 0.587 us | 0.247 / 0.222 us | 0.589 / 0.586 us |
+| ff_hot | 0.2 V | 0.547 / 0.548 us | 0.488 / 0.472 us | 0.465 / 0.460 us |
 
-The largest difference is 6.4 % at tt, 9.0 % at ss_cold and 8.3 % at ff_hot, against the 15 %
+The largest difference is 3.0 % at tt, 10.2 % at ss_cold and 11.4 % at ff_hot, against the 15 %
 that the model must hold.
 
-The model's offset step is 0.8 % below the trim_step bench's mean step at each corner (277.7,
-247.0 and 316.2 uV at tt, ss_cold and ff_hot). Its block run holds the output stage's inputs
-at fixed levels, and the difference has not been traced further. Its gain error from the DC loop gain, 1 / (1 + A0), is 344, 277 and 757 ppm at
-VDD/2 (tt, ss_cold, ff_hot), which puts OUT 0.19, 0.11 and 0.89 mV above IN+ at 0.2 V from the
-load's pull towards VDD/2. The follower bench moves by +0.01, +0.04 and -0.29 mV from VDD/2 to
-0.2 V, because its systematic offset also changes as the tail moves from the n-pair to the
+The model's offset step is 0.8 % below the trim_step bench's mean step at each corner (277.6,
+247.1 and 316.2 uV at tt, ss_cold and ff_hot). Its block run holds the output stage's inputs
+at fixed levels, and the difference has not been traced further. Its gain error from the DC loop gain, 1 / (1 + A0), is 193, 156 and 323 ppm at
+VDD/2 (tt, ss_cold, ff_hot), which puts OUT 0.10, 0.07 and 0.24 mV above IN+ at 0.2 V from the
+load's pull towards VDD/2. The follower bench's error also moves from VDD/2 to 0.2 V, because its systematic offset also changes as the tail moves from the n-pair to the
 p-pair, which the model does not include. The follower error limits in the table above come
 from the bench, not from the model.
 
 Input noise is an estimate from ngspice's .noise analysis of the whole buffer at VDD/2 in
 unity gain, referred to IN+ and including the bench's 1 kohm source. ngspice has no periodic
 noise analysis and its devices are silent in transient, so the controller's clocked logic
-(idle with lock high) adds nothing here. The density at 10 kHz is 66, 58 and 78 nV/rtHz at tt,
+(idle with lock high) adds nothing here. The density at 10 kHz is 67, 58 and 79 nV/rtHz at tt,
 ss_cold and ff_hot, flicker noise dominates below about 100 kHz, and the rms over 10 Hz to
-pi/2 times the UGB is 124, 105 and 140 uV.
+pi/2 times the UGB is 128, 107 and 143 uV (model bench, CI run of eba5f84).
 
 ![input noise](noise.png)
 
@@ -351,7 +352,7 @@ Trim yield on the model, 100000 parts a corner (the model, trim and dac_units ru
 
 ## Curves
 
-The curves come from the CI run of c84c614, extracted core (`make plots` draws them from that
+The curves come from the CI run of eba5f84, extracted core (`make plots` draws them from that
 run's files): the offset against the trim code at the three corners, the wake-up at tt, the
 loop gain at tt with IN+ at VDD/2 and the follower error at the three corners.
 
@@ -359,8 +360,8 @@ loop gain at tt with IN+ at VDD/2 and the follower error at the three corners.
 ![loop gain](loop.png) ![follower error](follower.png)
 
 At VDD/2 the follower error equals the buffer's systematic offset, the offset at code 0 with no
-mismatch (-0.27, -0.18 and -0.83 mV at tt, ss_cold and ff_hot from the trim_step bench's printed
-figures), which the trim removes together with the random part. Towards the ends of the range
+mismatch (-0.14, -0.09 and -0.32 mV at tt, ss_cold and ff_hot, make offset-terms on the
+extracted core, design notes), which the trim removes together with the random part. Towards the ends of the range
 the error grows, most at the upper end, where the loop gain is lowest. The follower bench's ramp
 passes every input level in both directions, so each corner draws two close traces.
 
@@ -369,7 +370,7 @@ passes every input level in both directions, so each corner draws two close trac
 These points are open, and the sign-off run lists them. All of them are stretch targets, which
 gate nothing. The crossing figures come from one run of each block's shortest bench outside CI,
 at the crossings of process, supply, temperature and passives that the operating conditions
-allow (`make crossings`, commit 325d61b, extracted core). Every binding row is met there.
+allow (`make crossings`, commit 3dd6e36, extracted core). Every binding row is met there.
 
 - **Trimmed offset drift.** The worst of the 40 seeds drifts 3.72 uV/C from 0 to 70 C, and 11
   of the 40 exceed the 2 uV/C stretch target. The trim step grows with temperature, so a large

@@ -420,46 +420,48 @@ three that are off by construction are printed and not compared: the p-pair at V
 8 uV), the n-pair at 0.2 V (below 0.1 uV) and the DAC at code 0 (below 0.001 uV). Every compared
 term of the extracted core must lie within 10 % of the schematic's.
 
-Run of make offset-terms on ae41436 (2026-12-26), each cell schematic / extracted core, in uV:
+Run of make offset-terms on 3dd6e36 (2026-12-26, the third cut), each cell schematic /
+extracted core, in uV:
 
 | group | IN+, code | tt | ss_cold | ff_hot | extracted / schematic |
 |---|---|---|---|---|---|
-| n-pair | VDD/2, code 0 | 432 / 432 | 428 / 428 | 433 / 433 | 1.000 |
-| summing mirror | VDD/2, code 0 | 608 / 600 | 571 / 566 | 673 / 662 | 0.983 to 0.990 |
-| PMOS cascodes | VDD/2, code 0 | 362 / 356 | 295 / 291 | 450 / 441 | 0.981 to 0.986 |
-| top loads | VDD/2, code 0 | 197 / 202 | 172 / 177 | 222 / 228 | 1.027 to 1.032 |
-| floating sources P (MFP2, MFP) | VDD/2, code 0 | 34.9 / 34.2 | 22.3 / 22.1 | 136 / 129 | 0.948 to 0.990 |
-| floating sources N (MFN2, MFN) | VDD/2, code 0 | 16.1 / 15.8 | 11.3 / 11.2 | 40.8 / 39.3 | 0.964 to 0.991 |
-| mirror cascodes | VDD/2, code 0 | 13.2 / 12.8 | 12.1 / 11.8 | 16.2 / 15.5 | 0.959 to 0.971 |
-| estimated sigma | VDD/2, code 0 | 853 / 846 | 792 / 788 | 955 / 944 | |
-| p-pair | 0.2 V, code 0 | 1038 / 1038 | 1050 / 1050 | 1024 / 1024 | 1.000 |
-| summing mirror | 0.2 V, code 0 | 749 / 747 | 757 / 755 | 687 / 684 | 0.996 to 0.997 |
-| PMOS cascodes | 0.2 V, code 0 | 310 / 305 | 259 / 255 | 309 / 305 | 0.984 to 0.987 |
-| top loads | 0.2 V, code 0 | 149 / 153 | 137 / 141 | 135 / 139 | 1.029 to 1.031 |
-| floating sources P | 0.2 V, code 0 | 39.5 / 38.5 | 21.0 / 20.7 | 267 / 256 | 0.960 to 0.985 |
-| floating sources N | 0.2 V, code 0 | 9.8 / 9.6 | 5.5 / 5.4 | 50.6 / 48.5 | 0.958 to 0.985 |
-| mirror cascodes | 0.2 V, code 0 | 116 / 113 | 92.1 / 90.2 | 139 / 137 | 0.980 to 0.984 |
-| estimated sigma | 0.2 V, code 0 | 1331 / 1329 | 1331 / 1329 | 1315 / 1310 | |
-| trim DAC | VDD/2, code +15 | 17.4 / 17.4 | 17.4 / 17.5 | 18.0 / 18.0 | 0.995 to 1.003 |
-| trim DAC | VDD/2, code -15 | 17.4 / 17.4 | 17.4 / 17.5 | 17.8 / 17.7 | 0.996 to 1.003 |
+| n-pair | VDD/2, code 0 | 432 / 432 | 429 / 429 | 434 / 434 | 1.000 |
+| summing mirror | VDD/2, code 0 | 611 / 603 | 574 / 568 | 671 / 660 | 0.983 to 0.990 |
+| PMOS cascodes | VDD/2, code 0 | 362 / 356 | 295 / 291 | 455 / 446 | 0.980 to 0.986 |
+| top loads | VDD/2, code 0 | 197 / 203 | 172 / 178 | 223 / 229 | 1.027 to 1.032 |
+| floating sources P (MFP2, MFP) | VDD/2, code 0 | 10.2 / 10.0 | 7.4 / 7.4 | 22.1 / 21.4 | 0.970 to 0.989 |
+| floating sources N (MFN2, MFN) | VDD/2, code 0 | 11.0 / 10.9 | 7.6 / 7.5 | 21.7 / 21.3 | 0.978 to 0.995 |
+| mirror cascodes | VDD/2, code 0 | 9.7 / 9.4 | 9.4 / 9.2 | 11.0 / 10.6 | 0.967 to 0.977 |
+| estimated sigma | VDD/2, code 0 | 855 / 848 | 793 / 789 | 946 / 936 | |
+| p-pair | 0.2 V, code 0 | 1038 / 1038 | 1050 / 1050 | 1025 / 1025 | 1.000 |
+| summing mirror | 0.2 V, code 0 | 766 / 763 | 769 / 766 | 712 / 708 | 0.995 to 0.996 |
+| PMOS cascodes | 0.2 V, code 0 | 307 / 302 | 256 / 252 | 333 / 328 | 0.984 to 0.985 |
+| top loads | 0.2 V, code 0 | 148 / 152 | 136 / 140 | 140 / 145 | 1.029 to 1.030 |
+| floating sources P | 0.2 V, code 0 | 9.1 / 9.0 | 6.3 / 6.2 | 23.6 / 23.0 | 0.974 to 0.987 |
+| floating sources N | 0.2 V, code 0 | 4.8 / 4.7 | 3.0 / 2.9 | 11.7 / 11.4 | 0.976 to 0.989 |
+| mirror cascodes | 0.2 V, code 0 | 78.2 / 77.4 | 65.4 / 64.6 | 94.3 / 93.5 | 0.988 to 0.991 |
+| estimated sigma | 0.2 V, code 0 | 1337 / 1334 | 1335 / 1333 | 1303 / 1300 | |
+| trim DAC | VDD/2, code +15 | 17.4 / 17.4 | 17.4 / 17.5 | 17.9 / 17.8 | 0.996 to 1.003 |
+| trim DAC | VDD/2, code -15 | 17.4 / 17.4 | 17.5 / 17.5 | 17.9 / 17.8 | 0.996 to 1.003 |
 
-All 48 compared terms lie within 5.2 % (the P floating sources at ff_hot, 0.948), so the 16.8 %
-between the two 40-seed sigmas of the trim bench comes from their different draws, not from the
-drawn core (see Drawn blocks). Only the loads read higher on the extracted core, by 2.7 to
+All 48 compared terms lie within 3.3 % (ratios 0.967 to 1.032), so the difference between the
+two 40-seed sigmas of the trim bench comes from their different draws, not from the drawn core
+(see Drawn blocks). The first run of this study (on ae41436, the second cut's output stage) gave
+the same picture, within 5.2 %. Only the loads read higher on the extracted core, by 2.7 to
 3.2 %. Each load is drawn as two segments, so it has two contact heads where the schematic's
 single resistor has one, and the heads' part grows by about sqrt(2) (47 to 65 uV a load at tt,
-VDD/2), while the bodies' part falls 2.4 % (131 to 128 uV) with the drawn loads' 1.7 % higher
-resistance. That higher resistance also moves the summing stage's operating point a little,
-which gives the 0.3 to 5.2 % lower readings of the summing-stage terms. The first run of this
-study, on the schematic alone, moved only the resistor bodies and gave both floating pairs one
-sigma; that is why its loads read 185 uV and its floating sources 39 uV at tt.
+VDD/2), while the bodies' part falls 2.4 % with the drawn loads' 1.7 % higher resistance. That
+higher resistance also moves the summing stage's operating point a little, which gives the
+slightly lower readings of the summing-stage terms. The floating sources fell from 35 and 16 uV
+(second cut) to 10 and 11 uV at tt with the third cut's floating PMOS at W=24 L=1. The first run
+of this study, on the schematic alone, moved only the resistor bodies and gave both floating
+pairs one sigma; that is why its loads read 185 uV and its floating sources 39 uV at tt.
 
 The summing mirror is the largest term at VDD/2 and the p-pair at 0.2 V. Note that the trim is
 set at VDD/2, so the p-pair's 1.04 mV is not corrected by it, and the offset left at IN+ 0.2 V
-after the trim is not part of any row. The systematic offset at VDD/2 and code 0 reads -277,
--189 and -879 uV on the schematic (-268, -185 and -828 uV extracted) at tt, ss_cold and
-ff_hot. It comes mostly from the floating-source balance, and the trim removes it together
-with the random part.
+after the trim is not part of any row. The systematic offset at VDD/2 and code 0 reads -142,
+-91 and -336 uV on the schematic (-139, -89 and -325 uV extracted) at tt, ss_cold and ff_hot,
+and the trim removes it together with the random part.
 
 - **Every operating point at IN+ 0.2 V fell back to gmin stepping** (about 10 s each, 5 min a
   run) when it started from opseed's nodes alone. Fix: each input and code is seeded once, and
@@ -545,14 +547,15 @@ three sign-off corners and the nine crossings, so one run can mix them.
   after it; a preceding op did not help, nor did more iterations or steps. Fix: gmin 1e-10 for
   the noise run only, beside rshunt (78.7 nV/rtHz at ff_hot, the op after it 4 uV from the
   seeding transient).
-- **The crossings run of the third cut** (`make crossings`, run of 325d61b, extracted core,
+- **The crossings run of the third cut** (`make crossings`, runs of 325d61b and of the final
+  tree 3dd6e36, which adds MIB0 and the noise run's gmin and gives the same figures below, extracted core,
   doc/crossings.md) meets every binding row at all nine crossings: phase margin at least 61.7 deg
   (ss, 1.71 V, -40 C, R/C low, IN+ VDD-0.15 V; 62.4 deg at VDD/2, where the first cut read 52.3),
   UGB at least 4.45 MHz (fs, 1.71 V, 85 C, VDD-0.15 V), follower error at most 1.22 mV (fs,
   1.71 V, 85 C; 4.42 mV before), start-up ending at 0.1994 V there, supply current at most
   267 uA, disabled current at most 0.24 uA (2.33 uA before). The stretch rows of noise, PSRR at
-  VDD-0.15 V and loop gain are missed there as at the corners. The run took 16.5 min on 8 cores
-  beside one model bench run.
+  VDD-0.15 V and loop gain are missed there as at the corners. The first run took 16.5 min on 8 cores
+  beside one model bench run, the second 21 min beside make offset-terms.
 
 ## Open budget points
 
