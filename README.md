@@ -108,8 +108,9 @@ Runs outside CI, each recorded where it is described:
   terms of each matched group at tt, ss_cold and ff_hot on both netlists. Every one of the 48
   compared terms of the extracted core lies within 3.3 % of the schematic's (limit 10 %), which
   is how the drawn core's mismatch is judged.
-- `make yield` (run named in the datasheet): the model's trim yield of 100,000 parts at three
-  corners.
+- `make yield` (run of e07fbaf, model with its parameters from the extracted core, datasheet):
+  of 100,000 parts a corner, all are trimmed within 250 uV at tt and ff_hot, and 99,999 at
+  ss_cold, where one part lies beyond the trim range and is rejected (untrimmed sigma 896 uV).
 - `make trim-corners` (tree of e7d8b99, the second cut's output stage, extracted core): ten seeds
   at ss_cold and ff_hot, every one within 250 uV, worst 134.5 uV (design notes). Not run on the
   third cut.

@@ -339,13 +339,13 @@ step per code is the model bench's at the corner for every part (the procedure m
 part's own step anyway). `make yield` runs the three sources and writes the table below.
 
 <!-- trim yield: written by make yield (model/population.py) -->
-Trim yield on the model, 100000 parts a corner (the model, trim and dac_units runs of make yield on 933eb64, whose model bench differed from the commit's only in how it computes the step (the same figures), 2026-12-25, extracted core). Untrimmed offset sigma 800.4 uV from the trim bench's 40 seeds at tt, DAC unit sigma 1.45 % from 40 seeds of the dac_units study at tt, the step from the model bench at each corner, codes found by the tester procedure's own decisions.
+Trim yield on the model, 100000 parts a corner (make yield on e07fbaf, 2026-12-26, extracted core). Untrimmed offset sigma 896.3 uV from the trim bench's 40 seeds at tt, DAC unit sigma 1.42 % from 40 seeds of the dac_units study at tt, the step from the model bench at each corner, codes found by the tester procedure's own decisions.
 
 | corner | model step | within 250 uV | rejected (beyond the range) | largest trimmed \|Vos\| |
 |---|---|---|---|---|
-| ff_hot | 313.7 uV | 100000 of 100000 (100.000 %) | 0 | 188.0 uV |
-| ss_cold | 245.1 uV | 100000 of 100000 (100.000 %) | 0 | 152.1 uV |
-| tt | 275.4 uV | 100000 of 100000 (100.000 %) | 0 | 169.7 uV |
+| ff_hot | 313.5 uV | 100000 of 100000 (100.000 %) | 0 | 185.5 uV |
+| ss_cold | 245.1 uV | 99999 of 100000 (99.999 %) | 1 | 161.7 uV |
+| tt | 275.4 uV | 100000 of 100000 (100.000 %) | 0 | 168.2 uV |
 <!-- end of trim yield -->
 
 ![trim yield](trim_yield.png)
