@@ -26,6 +26,9 @@ moved between blocks, the entry says so.
   the whole buffer's two wake-up runs and the two loop runs; the block runs take about 45 s.
   With it the CI run of c84c614 took 28.3 min wall and 195 CPU-min (the spec rows 1555 s),
   against 19.8 to 24.2 min before, close to the 30 min that CI aims at.
+- With the third cut, the PSRR and noise runs in the loop bench and the EN-low pulse in the
+  code-shift bench, the CI run of eba5f84 took 20.3 min wall and 137 CPU-min (the spec rows
+  1054 s), on 8 cores with nothing else running.
 - The loop bench's PSRR run and noise step (tt, ngspice's own analysis times in a copy of the
   VDD/2 run of c9f4dff): the PSRR run costs 0.77 CPU-s in each run, and the noise analysis with
   the operating point after it 1.3 CPU-s, at VDD/2 only, against about 17 CPU-s for the whole
