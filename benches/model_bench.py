@@ -17,12 +17,19 @@ from sika_meas.bench import BenchError, kit_include, run_batch  # noqa: E402
 from sika_meas.common import MeasureError  # noqa: E402
 from sika_meas.raw import read_raw  # noqa: E402
 from sika_meas.settle import settle_time  # noqa: E402
+from sika_meas.tester import T_WIN, pass_timing  # noqa: E402
 
 T_EN = 0.5e-6         # EN rises in every transient here, as in the wakeup bench
 INPUTS = {"mid": None, "low": 0.2}  # None: VDD/2
 CODES = (-15, 0, 15)
 LINES = ("v(pb)", "v(nb)", "v(pcas)", "v(ncas)", "v(vfp)", "v(vfn)")
 NOISE_AT = 10e3       # Hz, the density quoted
+# The population that the tester procedure trims with noisy readings: the untrimmed sigma of the
+# trim bench's 40 seeds at tt (CI run of eba5f84) and the DAC unit sigma of the dac_units study's
+# 40 seeds (make yield on e07fbaf). make yield takes both from its own runs.
+POPULATION_PARTS = 20000
+POPULATION_SIGMA = 896.3e-6
+POPULATION_UNIT_SIGMA = 0.0142
 # The noise analysis solves its own operating point; at ff_hot Newton's first try fails there, so
 # rshunt and a larger gmin let it converge (without the gmin it fell back to a transient op).
 # The op after it must land where the seeded op did.
@@ -31,7 +38,7 @@ alter ii ac = 0
 alter vin ac = 1
 noise v(o) vin dec 10 10 100meg
 setplot previous
-write noise.raw inoise_spectrum
+write noise.raw inoise_spectrum onoise_spectrum
 op
 let dn_ = abs(v(oa) - tran1.v(oa)[tran1.n_]) * 1000
 echo noise_op_diff_mv = $&dn_
@@ -170,6 +177,9 @@ def main():
         # the n-pair slews OUT down to its floor before the p-pair has its tail
         p["low"]["tail_n"] = np.interp(p["low"]["dac_t"], p["mid"]["dac_t"], p["mid"]["tail_n"]).tolist()
         p["step"] = p["mid"]["step"]
+        # the tester's readings carry the noise at OUT, averaged over each window
+        nz = run.raw("noise.raw")
+        p["noise_f"], p["noise_out"] = nz["frequency"].tolist(), nz["onoise_spectrum"].tolist()
         run.deck("lines", "benches/model_lines.sp")
         ln = run.raw("model_lines.raw")
         p["t_bias"] = max(sika.line_ready(ln["time"], ln[v], T_EN) for v in LINES)
@@ -185,10 +195,16 @@ def main():
                 err = abs(m - tran[c]) / tran[c] * 100
                 worst = max(worst, err)
                 rows.append(f"{key:4s} {c:+3d}  model {m * 1e6:.3f} us  transistors {tran[c] * 1e6:.3f} us  {err:.1f} %")
-        nz = run.raw("noise.raw")
         dens = float(np.interp(NOISE_AT, nz["frequency"], nz["inoise_spectrum"]))
         rms = sika.noise_rms(nz["frequency"], nz["inoise_spectrum"], p["mid"]["f_c"])
         (run.dir / "model.txt").write_text("\n".join(rows) + "\n")
+
+        noise = sika.ReadingNoise(nz["frequency"], nz["onoise_spectrum"], T_WIN, np.random.default_rng(1))
+        trimmed = sika.trim_population(POPULATION_PARTS, POPULATION_SIGMA, p["step"], POPULATION_UNIT_SIGMA,
+                                       noise=noise)
+        decided = trimmed[np.isfinite(trimmed)]
+        if decided.size == 0:
+            raise ModelBenchError("no part of the population was trimmed")
     except (KeyError, OSError, ValueError, MeasureError) as exc:
         print(f"model: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
@@ -200,6 +216,11 @@ def main():
     print(f"follower_err_low_mv = {abs(sika.follower_error(0.2, vdd / 2, p['low']['a0'])) * 1e3:.4g}")
     print(f"noise_nv = {dens * 1e9:.4g}")
     print(f"noise_uv_rms = {rms * 1e6:.4g}")
+    print(f"reading_noise_uv = {noise.rms() * 1e6:.4g}")
+    print(f"repeat_noise_uv = {noise.difference_rms(pass_timing(0).end) * 1e6:.4g}")
+    print(f"noisy_trim_share = {np.mean(trimmed <= sika.TRIM_LIMIT):.5g}")
+    print(f"noisy_undecided_share = {np.mean(np.isnan(trimmed)):.5g}")
+    print(f"noisy_worst_uv = {decided.max() * 1e6:.4g}")
     return 0
 
 

@@ -5,7 +5,6 @@ import os
 import re
 import resource
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,19 +14,14 @@ from sika_meas.common import MeasureError  # noqa: E402
 from sika_meas.offset import vos as window_vos  # noqa: E402
 from sika_meas.pattern import decode_pwl, shift_bits, tester_pwl  # noqa: E402
 from sika_meas.raw import read_raw  # noqa: E402
-from sika_meas.tester import run_procedure  # noqa: E402
+from sika_meas.tester import (PERIOD, T_EDGE, T_EN, T_GUARD, T_WAIT, T_WIN,  # noqa: E402,F401
+                               pass_timing, run_procedure)
 from sika_meas.trim import NOMINAL_STEP  # noqa: E402
 from sika_meas.trim import pins_to_code  # noqa: E402
 
 S_NOM = NOMINAL_STEP  # the datasheet's typical step (sika_meas.trim)
 
-T_EN = 1e-6          # EN low for 1 us from the EN-low operating point
 T_EDGE_EN = 5e-9     # EN, gate and IN- switch control edges
-T_WAIT = 5e-6        # settling before each measurement
-T_WIN = 1e-6         # measurement window
-PERIOD = 100e-9      # tester clock: 10 MHz, the fastest the controller is rated for
-T_EDGE = 2e-9        # IN+/IN- edges of the tester's drivers
-T_GUARD = 50e-9      # gate open -> IN- driven -> pattern; pattern end -> IN- released -> gate closed
 T_TAIL = 10e-9       # record past the last window's end
 T_MAX = 20e-9        # largest time step (the same in every pass)
 
@@ -40,40 +34,9 @@ class BenchError(Exception):
     """A pass could not be simulated or measured."""
 
 
-@dataclass(frozen=True)
-class Timing:
-    """The instants of one pass (seconds); the shift fields are None for a measure0 pass."""
-
-    win0: tuple
-    t_open: float = None
-    t_drive: float = None
-    t0: float = None
-    t_end: float = None
-    t_release: float = None
-    t_close: float = None
-    win1: tuple = None
-
-    @property
-    def stop(self):
-        return (self.win1 or self.win0)[1] + T_TAIL
-
-
-def pass_timing(code, nbits=None):
-    """Instants of a pass: measure0 for code 0, else a shift of nbits (default 37)."""
-    if isinstance(code, bool) or not isinstance(code, int) or not -15 <= code <= 15:
-        raise ValueError(f"code {code!r} is not an integer in -15..15")
-    w0 = (T_EN + T_WAIT, T_EN + T_WAIT + T_WIN)
-    if code == 0:
-        return Timing(w0)
-    n = len(shift_bits(code)) if nbits is None else nbits
-    t_open = w0[1]
-    t_drive = t_open + T_GUARD
-    t0 = t_drive + T_GUARD
-    t_end = t0 + n * PERIOD + T_EDGE          # IN+ and IN- back at their idle level
-    t_release = t_end + T_GUARD
-    t_close = t_release + T_GUARD
-    w1 = (t_close + T_WAIT, t_close + T_WAIT + T_WIN)
-    return Timing(w0, t_open, t_drive, t0, t_end, t_release, t_close, w1)
+def stop_time(tm):
+    """The end of a pass's record."""
+    return tm.end + T_TAIL
 
 
 def _pwl(points):
@@ -91,7 +54,7 @@ def pass_sources(code, vdd):
     mid = vdd / 2
     en = _pwl(_step(0.0, vdd, T_EN))
     if code == 0:
-        const = lambda v: _pwl([(0.0, v), (tm.stop, v)])  # noqa: E731
+        const = lambda v: _pwl([(0.0, v), (stop_time(tm), v)])  # noqa: E731
         return const(mid), en, const(vdd), const(0.0), const(mid), const(0.0)
     bits = shift_bits(code)
     inp, inn = tester_pwl(bits, tm.t0, PERIOD, vdd, T_EDGE, mid)
@@ -135,7 +98,7 @@ vo OA O 0
 .option trtol=1 method=gear
 .control
 set num_threads=1
-tran 1n {tm.stop:.12g} 0 {T_MAX:.12g}
+tran 1n {stop_time(tm):.12g} 0 {T_MAX:.12g}
 write {raw} {saves}
 .endc
 .end

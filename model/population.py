@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from model import sika  # noqa: E402
+from sika_meas.tester import DEFAULT_REPEAT_MAX, T_WIN  # noqa: E402
 
 BEGIN = "<!-- trim yield: written by make yield (model/population.py) -->"
 END = "<!-- end of trim yield -->"
@@ -67,6 +68,11 @@ def unit_sigma(samples):
     return float(math.sqrt(np.mean(per_bit ** 2)))
 
 
+def pass_end():
+    """The lag between the Vos(0) windows of the first pass (measure0) and the second."""
+    return sika.pass_timing(0).end
+
+
 def write_section(datasheet, text):
     path = Path(datasheet)
     doc = path.read_text()
@@ -113,8 +119,9 @@ def main(argv=None):
         for corner_dir in sorted(Path(a.model_runs).iterdir()):
             p = sika.load_params(corner_dir / "model_params.json")
             for corner, q in p.items():
-                trimmed[corner] = sika.trim_population(a.parts, sigma, q["step"], units)
-                rows.append((corner, q["step"], float(np.mean(trimmed[corner] <= sika.TRIM_LIMIT))))
+                noise = sika.ReadingNoise(q["noise_f"], q["noise_out"], T_WIN, np.random.default_rng(1))
+                trimmed[corner] = sika.trim_population(a.parts, sigma, q["step"], units, noise=noise)
+                rows.append((corner, q["step"], noise))
         if not rows:
             raise sika.ModelError(f"{a.model_runs}: no model run")
     except (OSError, sika.ModelError) as exc:
@@ -123,14 +130,22 @@ def main(argv=None):
     lines = [f"Trim yield on the model, {a.parts} parts a corner ({a.run}). Untrimmed offset sigma "
              f"{sigma * 1e6:.1f} uV from the trim bench's 40 seeds at tt, DAC unit sigma {units * 100:.2f} % "
              f"from {len(logs)} seeds of the dac_units study at tt, the step from the model bench at each "
-             "corner, codes found by the tester procedure's own decisions.", "",
-             "| corner | model step | within 250 uV | rejected (beyond the range) | largest trimmed \\|Vos\\| |",
-             "|---|---|---|---|---|"]
-    for c, s, y in rows:
+             "corner, codes found by the tester procedure's own decisions. Every Vos reading carries the "
+             f"noise at OUT from the model bench's .noise at the corner (an estimate), averaged over the "
+             f"procedure's {T_WIN * 1e6:g} us window, with the passes following each other at the "
+             "procedure's timing. A part is trimmed when its offset at the final code is within 250 uV.", "",
+             "| corner | model step | one reading, rms | Vos(0) of the first two passes, difference rms | within 250 uV "
+             f"| no decision (Vos(0) readings more than {DEFAULT_REPEAT_MAX * 1e6:g} uV apart) "
+             "| rejected (beyond the range) | largest trimmed \\|Vos\\| |",
+             "|---|---|---|---|---|---|---|---|"]
+    for c, s, noise in rows:
         x = trimmed[c]
         ok = x[np.isfinite(x)]
-        lines.append(f"| {c} | {s * 1e6:.1f} uV | {int(np.sum(x <= sika.TRIM_LIMIT))} of {len(x)} ({y * 100:.3f} %) "
-                     f"| {int(np.sum(~np.isfinite(x)))} | {ok.max() * 1e6:.1f} uV |")
+        n_in = int(np.sum(x <= sika.TRIM_LIMIT))
+        lines.append(f"| {c} | {s * 1e6:.1f} uV | {noise.rms() * 1e6:.1f} uV "
+                     f"| {noise.difference_rms(pass_end()) * 1e6:.1f} uV "
+                     f"| {n_in} of {len(x)} ({n_in / len(x) * 100:.3f} %) | {int(np.sum(np.isnan(x)))} "
+                     f"| {int(np.sum(np.isinf(x)))} | {f'{ok.max() * 1e6:.1f} uV' if ok.size else 'none'} |")
     text = "\n".join(lines)
     print(text)
     if a.plot:

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from sika_meas.common import MeasureError  # noqa: E402
-from sika_meas.tester import run_procedure  # noqa: E402
+from sika_meas.tester import ReproducibilityError, pass_timing, run_procedure  # noqa: E402
 from sika_meas.trim import NOMINAL_STEP  # noqa: E402
 
 BITS = (1, 2, 4, 8)
@@ -235,12 +235,98 @@ def noise_rms(f, density, f_c):
     return math.sqrt(np.trapezoid(d[keep] ** 2, f[keep]))
 
 
+def check_spectrum(f, density):
+    """The frequencies and noise densities of a .noise record as arrays, or ModelError."""
+    f = np.asarray(f, float)
+    d = np.asarray(density, float)
+    if f.ndim != 1 or f.shape != d.shape or f.size < 2:
+        raise ModelError(f"a noise record needs two or more points with a density each, got {f.shape} and {d.shape}")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(d))):
+        raise ModelError("the noise record holds a value that is not a finite number")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise ModelError("the noise record's frequencies are not positive and rising")
+    if np.any(d <= 0):
+        raise ModelError("the noise record holds a density that is not above zero")
+    return f, d
+
+
+def window_covariance(f, density, t_win, lag):
+    """Covariance of the noise's means over two windows of t_win whose starts lie lag apart:
+    the integral of S(f) sinc^2(pi f t_win) cos(2 pi f lag) over the record's band, with
+    S = density^2 (one-sided, V^2/Hz) interpolated log-log between the .noise points. The
+    grid is logarithmic up to a twentieth of 1 / max(t_win, lag) and linear above, at 50
+    points a period of the cosine or of the window's sinc."""
+    f, d = check_spectrum(f, density)
+    if not t_win > 0 or not lag >= 0:
+        raise ModelError(f"window {t_win!r} s and lag {lag!r} s: a window must be positive, a lag not negative")
+    span = max(t_win, lag)
+    split = min(max(0.05 / span, f[0]), f[-1])
+    grid = np.logspace(math.log10(f[0]), math.log10(split), 400)
+    if split < f[-1]:
+        grid = np.concatenate((grid, np.arange(split, f[-1], 1.0 / (50 * span))[1:], [f[-1]]))
+    s = np.exp(np.interp(np.log(grid), np.log(f), 2 * np.log(d)))
+    return float(np.trapezoid(s * np.sinc(grid * t_win) ** 2 * np.cos(2 * np.pi * grid * lag), grid))
+
+
+class ReadingNoise:
+    """The noise on a part's Vos readings, each the mean of the buffer's noise over a window of
+    t_win. Readings of one part are drawn one at a time, each from its Gaussian conditioned on
+    the part's earlier readings, with the covariance window_covariance gives for their lag."""
+
+    def __init__(self, f, density, t_win, rng):
+        self.f, self.density = check_spectrum(f, density)
+        if not t_win > 0:
+            raise ModelError(f"window {t_win!r} s is not a positive time")
+        self.t_win = float(t_win)
+        self.rng = rng
+        self._cov = {}
+        self.start_part()
+
+    def covariance(self, lag):
+        key = round(abs(lag) * 1e9)  # ns: the tester's instants are on a ns grid
+        if key not in self._cov:
+            self._cov[key] = window_covariance(self.f, self.density, self.t_win, key * 1e-9)
+        return self._cov[key]
+
+    def rms(self):
+        """The rms of one reading."""
+        return math.sqrt(self.covariance(0.0))
+
+    def difference_rms(self, lag):
+        """The rms of the difference of two readings whose windows start lag apart."""
+        return math.sqrt(max(2 * (self.covariance(0.0) - self.covariance(lag)), 0.0))
+
+    def start_part(self):
+        """Forget the earlier readings: the next reading is of a new part."""
+        self._times, self._values = [], []
+
+    def read(self, t_start):
+        """The noise of the part's reading over the window that starts at t_start."""
+        c0 = self.covariance(0.0)
+        if self._times:
+            k = np.array([[self.covariance(a - b) for b in self._times] for a in self._times])
+            c = np.array([self.covariance(t_start - b) for b in self._times])
+            w = np.linalg.solve(k, c)
+            mean, var = float(w @ np.array(self._values)), max(c0 - float(w @ c), 0.0)
+        else:
+            mean, var = 0.0, c0
+        x = mean + math.sqrt(var) * self.rng.standard_normal()
+        self._times.append(float(t_start))
+        self._values.append(x)
+        return x
+
+
 # ---- trim yield ---------------------------------------------------------------------------
 
-def trim_population(n_parts, sigma_vos, s, unit_sigma, s_nom=NOMINAL_STEP, seed=1, vos_mean=0.0):
+def trim_population(n_parts, sigma_vos, s, unit_sigma, s_nom=NOMINAL_STEP, seed=1, vos_mean=0.0,
+                    noise=None, **procedure):
     """Trimmed |Vos| of n_parts, each trimmed by the tester procedure's own decisions on this
-    model (inf for a rejected part). Each part draws Vos0 from N(vos_mean, sigma_vos) and each
-    bit's error from N(0, unit_sigma / sqrt(2^k))."""
+    model: the part's offset at its final code, inf for a rejected part and nan for a part that
+    the procedure stopped without a decision (its Vos(0) readings disagree). Each part draws Vos0
+    from N(vos_mean, sigma_vos) and each bit's error from N(0, unit_sigma / sqrt(2^k)). With
+    noise (a ReadingNoise) every reading carries the buffer's noise over its window, the passes
+    following each other at the procedure's pass timing with that window; procedure goes to
+    run_procedure (the agreement band vos0_repeat_max, for example)."""
     if n_parts < 1:
         raise ModelError("the population is empty")
     rng = np.random.default_rng(seed)
@@ -248,19 +334,45 @@ def trim_population(n_parts, sigma_vos, s, unit_sigma, s_nom=NOMINAL_STEP, seed=
     errs = rng.normal(0.0, 1.0, (n_parts, 4)) * np.array(bit_sigma(unit_sigma))
     out = np.empty(n_parts)
     for i, (v0, e) in enumerate(zip(vos0, errs)):
-        res = run_procedure(lambda code, v0=v0, e=e: (v0, vos(code or 0, v0, s, e), 0.0), s_nom)
-        out[i] = res.vos_final if res.accepted else np.inf
+        measure = _quiet_part(v0, s, e) if noise is None else _noisy_part(v0, s, e, noise)
+        try:
+            res = run_procedure(measure, s_nom, **procedure)
+        except ReproducibilityError:
+            out[i] = np.nan
+            continue
+        out[i] = abs(vos(res.code, v0, s, e)) if res.accepted else np.inf
     return out
 
 
-def trim_yield(n_parts, sigma_vos, s, unit_sigma, s_nom=NOMINAL_STEP, seed=1, vos_mean=0.0):
+def _quiet_part(v0, s, e):
+    return lambda code: (v0, vos(code, v0, s, e), 0.0)
+
+
+def _noisy_part(v0, s, e, noise):
+    """measure_fn of a part whose readings carry noise; passes follow each other at once."""
+    clock = [0.0]
+    noise.start_part()
+
+    def measure(code):
+        tm = pass_timing(code, t_win=noise.t_win)
+        t = clock[0]
+        r0 = v0 + noise.read(t + tm.win0[0])
+        rc = vos(code, v0, s, e) + noise.read(t + tm.win1[0]) if code else None
+        clock[0] = t + tm.end
+        return r0, rc, 0.0
+
+    return measure
+
+
+def trim_yield(n_parts, sigma_vos, s, unit_sigma, s_nom=NOMINAL_STEP, seed=1, vos_mean=0.0, noise=None, **procedure):
     """Share of the population within 250 uV after the trim."""
-    return float(np.mean(trim_population(n_parts, sigma_vos, s, unit_sigma, s_nom, seed, vos_mean) <= TRIM_LIMIT))
+    x = trim_population(n_parts, sigma_vos, s, unit_sigma, s_nom, seed, vos_mean, noise, **procedure)
+    return float(np.mean(x <= TRIM_LIMIT))
 
 
 # ---- parameter file -----------------------------------------------------------------------
 
-REQUIRED = ("vmid", "t_bias", "c_comp", "step", "mid", "low")
+REQUIRED = ("vmid", "t_bias", "c_comp", "step", "mid", "low", "noise_f", "noise_out")
 REQUIRED_INPUT = ("vin", "vos", "dac_t", "dac_f", "tail_n", "tail_p", "floor", "t_p", "f_c", "pm", "a0", "loop")
 
 
@@ -289,6 +401,10 @@ def load_params(path):
                 if c not in q[vk]["vos"]:
                     raise ModelError(f"{path}: corner {corner}, input {vk} lacks Vos at code {c}")
         _check_numbers(q, f"{path}: corner {corner}")
+        try:
+            check_spectrum(q["noise_f"], q["noise_out"])
+        except ModelError as exc:
+            raise ModelError(f"{path}: corner {corner}: {exc}") from None
     return p
 
 

@@ -47,12 +47,61 @@ from dataclasses import dataclass, field
 from typing import List, Optional
 
 from .common import MeasureError, finite_number
+from .pattern import shift_bits
 from .trim import first_code, part_step, second_code, step_ok
 
 RANGE_STEPS = 15.5  # a part whose |Vos(0)| exceeds this many steps cannot be trimmed
 DEFAULT_VDIFF_MAX = 50e-6  # V
 DEFAULT_REPEAT_MAX = 50e-6  # V
 DEFAULT_MAX_RETRIES = 2
+
+# pass timing
+T_EN = 1e-6          # EN low before each pass
+T_WAIT = 5e-6        # settling before each measurement
+T_WIN = 1e-6         # measurement window
+PERIOD = 100e-9      # tester clock: 10 MHz, the fastest the controller is rated for
+T_EDGE = 2e-9        # IN+/IN- edges of the tester's drivers
+T_GUARD = 50e-9      # gate open -> IN- driven -> pattern; pattern end -> IN- released -> gate closed
+
+
+@dataclass(frozen=True)
+class Timing:
+    """The instants of one pass from the start of its EN-low time (seconds); the shift fields
+    are None for a measure0 pass."""
+
+    win0: tuple
+    t_open: float = None
+    t_drive: float = None
+    t0: float = None
+    t_end: float = None
+    t_release: float = None
+    t_close: float = None
+    win1: tuple = None
+
+    @property
+    def end(self):
+        """The end of the pass's last window, where the next pass's EN-low time can start."""
+        return (self.win1 or self.win0)[1]
+
+
+def pass_timing(code, nbits=None, t_win=T_WIN):
+    """Instants of a pass: measure0 for code 0, else a shift of nbits (default 37)."""
+    if isinstance(code, bool) or not isinstance(code, int) or not -15 <= code <= 15:
+        raise ValueError(f"code {code!r} is not an integer in -15..15")
+    if not t_win > 0:
+        raise ValueError(f"window {t_win!r} s is not a positive time")
+    w0 = (T_EN + T_WAIT, T_EN + T_WAIT + t_win)
+    if code == 0:
+        return Timing(w0)
+    n = len(shift_bits(code)) if nbits is None else nbits
+    t_open = w0[1]
+    t_drive = t_open + T_GUARD
+    t0 = t_drive + T_GUARD
+    t_end = t0 + n * PERIOD + T_EDGE          # IN+ and IN- back at their idle level
+    t_release = t_end + T_GUARD
+    t_close = t_release + T_GUARD
+    w1 = (t_close + T_WAIT, t_close + T_WAIT + t_win)
+    return Timing(w0, t_open, t_drive, t0, t_end, t_release, t_close, w1)
 
 
 class TesterError(MeasureError):
@@ -286,4 +335,4 @@ def run_procedure(measure_fn, s_nom, **options):
 
 
 __all__ = ["Action", "Pass", "ProcedureResult", "ReproducibilityError", "TesterError",
-           "TesterProcedure", "run_procedure"]
+           "TesterProcedure", "Timing", "pass_timing", "run_procedure"]

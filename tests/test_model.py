@@ -116,7 +116,8 @@ def _params():
     q = {"vin": 0.9, "vos": {"-15": -4e-3, "0": 0.0, "15": 4e-3}, "dac_t": [0.0, 1e-6], "dac_f": [0.0, 1.0],
          "floor": 0.4, "t_p": 0.9e-6, "tail_n": [16e-6, 16e-6], "tail_p": [0.0, 20e-6], "f_c": 9e6, "pm": 63.0, "a0": 2000.0,
          "loop": {"k": 2 * math.pi * 9e6, "wz": 1e9, "wp": 1e9, "p2": 2 * math.pi * 20e6}}
-    return {"tt": {"vmid": 0.9, "t_bias": 0.7e-6, "c_comp": 1.2e-12, "step": 278e-6, "mid": q, "low": dict(q, vin=0.2)}}
+    return {"tt": {"vmid": 0.9, "t_bias": 0.7e-6, "c_comp": 1.2e-12, "step": 278e-6, "mid": q, "low": dict(q, vin=0.2),
+                   "noise_f": [10.0, 1e3, 1e8], "noise_out": [300e-9, 40e-9, 1e-9]}}
 
 
 def test_parameter_file_missing_or_garbled_fails(tmp_path):
@@ -139,6 +140,16 @@ def test_parameter_file_missing_or_garbled_fails(tmp_path):
     bad.write_text(json.dumps(p))
     with pytest.raises(sika.ModelError, match="finite number"):
         sika.load_params(bad)
+    p = _params()
+    del p["tt"]["noise_out"]
+    bad.write_text(json.dumps(p))
+    with pytest.raises(sika.ModelError, match="lacks noise_out"):
+        sika.load_params(bad)
+    p = _params()
+    p["tt"]["noise_f"] = [10.0, 1e8, 1e3]
+    bad.write_text(json.dumps(p))
+    with pytest.raises(sika.ModelError, match="rising"):
+        sika.load_params(bad)
     assert sika.main(["wake", str(bad)]) == 1
 
 
@@ -151,6 +162,125 @@ def test_wake_of_a_settled_start_is_the_bias_time():
     w = sika.wake(p, "tt", "mid", 15)
     assert 0.7e-6 < w < 0.8e-6
     assert sika.wake(p, "tt", "mid", -15) == pytest.approx(w, rel=1e-6)
+
+
+# ---- reading noise -------------------------------------------------------------------------
+
+WHITE_F = np.logspace(0, 9, 91)  # 1 Hz to 1 GHz
+
+
+def _white(e=50e-9):
+    return WHITE_F, np.full_like(WHITE_F, e)
+
+
+def test_white_noise_window_variance_is_density_squared_over_two_windows():
+    f, d = _white()
+    for t_win in (1e-6, 10e-6):
+        assert sika.window_covariance(f, d, t_win, 0.0) == pytest.approx(d[0] ** 2 / (2 * t_win), rel=2e-3)
+
+
+@pytest.mark.parametrize("frac,share", [(0.25, 0.75), (0.5, 0.5), (1.0, 0.0), (3.0, 0.0)])
+def test_white_noise_windows_correlate_by_their_overlap(frac, share):
+    f, d = _white()
+    t_win = 2e-6
+    var = sika.window_covariance(f, d, t_win, 0.0)
+    assert sika.window_covariance(f, d, t_win, frac * t_win) == pytest.approx(share * var, abs=3e-3 * var)
+
+
+def test_flicker_noise_readings_agree_better_than_white_ones():
+    # 1/f noise of the same one-window rms: close windows share its slow part
+    f = WHITE_F
+    flicker = 1e-6 / np.sqrt(f)
+    t_win = 1e-6
+    rng = np.random.default_rng(0)
+    white = sika.ReadingNoise(f, np.full_like(f, 1.0), t_win, rng)
+    slow = sika.ReadingNoise(f, flicker, t_win, rng)
+    scale = slow.rms() / white.rms()
+    white = sika.ReadingNoise(f, np.full_like(f, scale), t_win, rng)
+    assert white.rms() == pytest.approx(slow.rms(), rel=1e-6)
+    assert white.difference_rms(20e-6) == pytest.approx(math.sqrt(2) * white.rms(), rel=5e-3)
+    assert slow.difference_rms(20e-6) < 0.8 * white.difference_rms(20e-6)
+    assert slow.difference_rms(5e-6) < slow.difference_rms(50e-6)
+
+
+def test_drawn_readings_have_the_covariance_they_were_drawn_from():
+    f = WHITE_F
+    d = 1e-6 / np.sqrt(f) + 30e-9
+    t_win = 1e-6
+    times = [0.0, 0.25e-6, 7e-6, 30e-6]
+    noise = sika.ReadingNoise(f, d, t_win, np.random.default_rng(5))
+    x = []
+    for _ in range(6000):
+        noise.start_part()
+        x.append([noise.read(t) for t in times])
+    got = np.cov(np.array(x).T)
+    want = np.array([[noise.covariance(a - b) for b in times] for a in times])
+    assert np.allclose(got, want, rtol=0.08, atol=0.03 * want[0, 0])
+    assert np.mean(np.array(x)) == pytest.approx(0.0, abs=0.05 * noise.rms())
+
+
+@pytest.mark.parametrize("f,d", [
+    ([10.0], [1e-9]),                          # one point
+    ([10.0, 1e3], [1e-9]),                     # a density missing
+    ([10.0, 1e3, 1e2], [1e-9, 1e-9, 1e-9]),     # frequencies not rising
+    ([0.0, 1e3], [1e-9, 1e-9]),                # zero frequency
+    ([10.0, 1e3], [1e-9, float("nan")]),       # NaN
+    ([10.0, 1e3], [1e-9, 0.0]),                # no noise at a frequency
+    ([10.0, 1e3], [1e-9, -1e-9]),
+])
+def test_garbled_noise_record_fails(f, d):
+    with pytest.raises(sika.ModelError):
+        sika.ReadingNoise(f, d, 1e-6, np.random.default_rng(0))
+    with pytest.raises(sika.ModelError):
+        sika.window_covariance(f, d, 1e-6, 0.0)
+
+
+def test_bad_window_or_lag_fails():
+    f, d = _white()
+    with pytest.raises(sika.ModelError):
+        sika.window_covariance(f, d, 0.0, 0.0)
+    with pytest.raises(sika.ModelError):
+        sika.window_covariance(f, d, 1e-6, -1e-6)
+    with pytest.raises(sika.ModelError):
+        sika.ReadingNoise(f, d, -1e-6, np.random.default_rng(0))
+
+
+def test_quiet_readings_trim_as_without_noise():
+    f, d = _white(1e-12)
+    s = 280e-6
+    quiet = sika.trim_population(300, 900e-6, s, 0.014)
+    noisy = sika.trim_population(300, 900e-6, s, 0.014, noise=sika.ReadingNoise(f, d, 10e-6, np.random.default_rng(2)))
+    assert np.allclose(quiet, noisy, atol=1e-9)
+    assert np.all(quiet <= sika.TRIM_LIMIT)
+
+
+def test_loud_readings_stop_the_procedure_without_a_decision():
+    # Vos(0) readings of a part differ by about 140 uV rms: most parts stop at the 100 uV band
+    f, d = _white(450e-9)
+    noise = lambda: sika.ReadingNoise(f, d, 10e-6, np.random.default_rng(2))  # noqa: E731
+    assert noise().difference_rms(16e-6) == pytest.approx(math.sqrt(2) * 450e-9 / math.sqrt(20e-6), rel=0.01)
+    x = sika.trim_population(400, 900e-6, 280e-6, 0.0, noise=noise())
+    assert 0.3 < np.mean(np.isnan(x)) < 0.9
+    assert sika.trim_yield(400, 900e-6, 280e-6, 0.0, noise=noise()) == np.mean(x <= sika.TRIM_LIMIT)
+    # a wider agreement band decides more of the same parts
+    wide = sika.trim_population(400, 900e-6, 280e-6, 0.0, noise=noise(), vos0_repeat_max=1e-3)
+    assert np.mean(np.isnan(wide)) < 0.01
+
+
+def test_the_noise_window_sets_the_pass_timing():
+    # the readings' instants follow the procedure's passes for the window given
+    seen = []
+
+    class Spy(sika.ReadingNoise):
+        def read(self, t_start):
+            seen.append(t_start)
+            return 0.0
+
+    f, d = _white()
+    sika.trim_population(1, 0.0, 280e-6, 0.0, vos_mean=-1.2e-3, noise=Spy(f, d, 3e-6, np.random.default_rng(0)))
+    m0, sh = sika.pass_timing(0, t_win=3e-6), sika.pass_timing(4, t_win=3e-6)
+    assert seen == pytest.approx([m0.win0[0], m0.end + sh.win0[0], m0.end + sh.win1[0]])
+    assert m0.win0 == pytest.approx((6e-6, 9e-6)) and sh.win1[1] - sh.win1[0] == pytest.approx(3e-6)
 
 
 # ---- population (make yield) --------------------------------------------------------------

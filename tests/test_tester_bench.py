@@ -24,9 +24,9 @@ def pass_columns(code, vos0, vos_code, vdiff, held_bits=(0, 0, 0, 0, 0)):
     """A made-up pass: IN+ at VDD/2, OUT = IN+ + Vos(0) up to the shift, then + Vos(code);
     IN- = OUT - vdiff; controller code nets at held_bits."""
     tm = bench.pass_timing(code)
-    t = np.linspace(0.0, tm.stop, 4001)
+    t = np.linspace(0.0, bench.stop_time(tm), 4001)
     vi = np.full_like(t, VDD / 2)
-    split = (tm.t_open + tm.win1[0]) / 2 if code else tm.stop
+    split = (tm.t_open + tm.win1[0]) / 2 if code else bench.stop_time(tm)
     vo = vi + np.where(t < split, vos0, vos_code if code else vos0)
     cols = {"time": t, "v(o)": vo, "v(xb.inp)": vi, "v(n)": vo - vdiff}
     for n, b in zip(bench.CODE_NETS, held_bits):
@@ -37,7 +37,8 @@ def pass_columns(code, vos0, vos_code, vdiff, held_bits=(0, 0, 0, 0, 0)):
 def test_timing_measure0_and_shift():
     m0 = bench.pass_timing(0)
     assert m0.win0 == pytest.approx((6e-6, 7e-6))
-    assert m0.win1 is None and m0.stop == pytest.approx(7.01e-6)
+    assert m0.win1 is None and m0.end == pytest.approx(7e-6)
+    assert bench.stop_time(m0) == pytest.approx(7.01e-6)
     sh = bench.pass_timing(-7)
     # open the gate, then drive IN-, pattern, release IN-, then close the gate
     assert m0.win0[1] <= sh.t_open < sh.t_drive < sh.t0
@@ -45,6 +46,15 @@ def test_timing_measure0_and_shift():
     assert sh.t_end < sh.t_release < sh.t_close
     assert sh.win1[0] == pytest.approx(sh.t_close + 5e-6)
     assert sh.win1[1] - sh.win1[0] == pytest.approx(1e-6)
+    assert sh.end == sh.win1[1]
+
+
+def test_timing_of_another_window():
+    sh = bench.pass_timing(3, t_win=2e-6)
+    assert sh.win0 == pytest.approx((6e-6, 8e-6)) and sh.win1[1] - sh.win1[0] == pytest.approx(2e-6)
+    assert sh.t_open == pytest.approx(8e-6)
+    with pytest.raises(ValueError):
+        bench.pass_timing(3, t_win=0.0)
 
 
 @pytest.mark.parametrize("bad", [16, -16, 1.0, True, None])
