@@ -5,8 +5,8 @@ This is the one table of review findings for sika-rail. It holds the faults foun
 before any circuit (DR-1 to DR-11), the two cases of the plan's second review (SR-1, SR-2), the
 faults found by reviewing the first cut on transistors (FC-1 to FC-9), those met while the
 input stage was drawn (LY-1), those the crossings run found (CR-1 to CR-3), the plan's review of
-the third cut and the second speed range (DR-12 to DR-16), and the review of the third cut's
-issue (TC-1 to TC-9). Each row gives
+the third cut and the second speed range (DR-12 to DR-16), the review of the third cut's
+issue (TC-1 to TC-9) and the tester procedure's reading noise (TP-1). Each row gives
 the failing case, its severity, the fix (or the reason there is none) and the row, test or run
 that covers it.
 
@@ -299,6 +299,12 @@ doc/design-notes.md and the README name.
      - make offset-terms compares every offset term of the schematic and the extracted core
        (within 10 %); make sim builds the layout first.
      - make offset-terms (design notes); make sim on a fresh clone.
+   * - TP-1
+     - Tester procedure: 1 us Vos readings carry 23 to 35 uV rms of noise against the 50 uV
+       Vos(0) band, stopping 14 to 37 % of parts.
+     - high
+     - 10 us windows, 100 uV band.
+     - Row trim_yield_noise, every corner; make yield.
 
 Open points below the bar:
 
@@ -308,3 +314,7 @@ Open points below the bar:
 - The summing mirror's cascodes MMC1/MMC2 read -3.5 mV of VDS - VDSAT at ff_hot at one of the
   input ends (oppoint bench with them added to the mirror figure, scratch run of the third cut);
   no row holds them.
+- At ss_cold the p-pair's common source CSP takes about 10 us after EN to rise to its level
+  (IN+ at VDD/2), and its ramp couples into IN- and IN+: the tester's first Vos(0) window reads
+  7 uV low and V(IN-) - V(OUT) reaches 34.8 uV at its start, against the 50 uV driver bound
+  (design notes, Tester procedure).

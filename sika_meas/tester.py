@@ -5,7 +5,8 @@ the measurements it is given. The tester command bench drives it, running
 each pass on the whole circuit.
 
 A pass always starts from EN low (at least 1 us), then EN high with the
-feedback gate closed, 5 us wait, and Vos(0) measured. A "shift" pass then
+feedback gate closed, 5 us wait, and Vos(0) measured as the mean of
+V(OUT) - V(IN+) over a 10 us window (pass_timing). A "shift" pass then
 opens the gate, drives IN-, clocks ENTER, the code and EXIT, releases IN-,
 closes the gate, waits 5 us and measures Vos(code). A "measure0" pass stops
 after Vos(0). Each pass also reports vdiff, the largest |V(IN-) - V(OUT)| in
@@ -38,9 +39,12 @@ Vos by about the same amount, so the bound is held to a quarter of the
 smallest step (200 uV).
 
 Consistency: every valid Vos(0) of the part must agree within vos0_repeat_max
-(50 uV): a larger spread means the bench is not measuring the same part (a
+(100 uV): a larger spread means the bench is not measuring the same part (a
 different seed, a lost state), and ReproducibilityError is raised rather than
-a decision made.
+a decision made. Each reading carries the buffer's own noise: two Vos(0)
+readings over 10 us windows differ by 13 to 19 uV rms over the corners (model
+bench, an estimate from .noise), so the band lies more than five sigma out and
+stops no part on noise alone.
 """
 
 from dataclasses import dataclass, field
@@ -52,13 +56,13 @@ from .trim import first_code, part_step, second_code, step_ok
 
 RANGE_STEPS = 15.5  # a part whose |Vos(0)| exceeds this many steps cannot be trimmed
 DEFAULT_VDIFF_MAX = 50e-6  # V
-DEFAULT_REPEAT_MAX = 50e-6  # V
+DEFAULT_REPEAT_MAX = 100e-6  # V
 DEFAULT_MAX_RETRIES = 2
 
 # pass timing
 T_EN = 1e-6          # EN low before each pass
 T_WAIT = 5e-6        # settling before each measurement
-T_WIN = 1e-6         # measurement window
+T_WIN = 10e-6        # measurement window
 PERIOD = 100e-9      # tester clock: 10 MHz, the fastest the controller is rated for
 T_EDGE = 2e-9        # IN+/IN- edges of the tester's drivers
 T_GUARD = 50e-9      # gate open -> IN- driven -> pattern; pattern end -> IN- released -> gate closed

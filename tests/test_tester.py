@@ -170,16 +170,24 @@ def test_retries_are_counted_over_the_whole_procedure():
     assert not r.accepted and r.retries == 2 and part.calls == [0, 0, 4, 4]
 
 
-@pytest.mark.parametrize("first,later", [(-1.2e-3, -1.1e-3), (-1.1e-3, -1.2e-3)])
+@pytest.mark.parametrize("first,later", [(-1.2e-3, -1.095e-3), (-1.095e-3, -1.2e-3)])
 def test_vos0_must_repeat(first, later):
     part = Part(later, 300e-6, faults={0: {"vos0": first}})
     with pytest.raises(ReproducibilityError):
         run(part)
 
 
-def test_vos0_small_spread_is_fine():
-    part = Part(-1.2e-3, 300e-6, faults={0: {"vos0": -1.2e-3 + 40e-6}})
+@pytest.mark.parametrize("spread", [95e-6, -95e-6])
+def test_vos0_spread_within_the_band_is_fine(spread):
+    part = Part(-1.2e-3, 300e-6, faults={0: {"vos0": -1.2e-3 + spread}})
     assert run(part).accepted
+
+
+def test_vos0_band_is_100_uv():
+    assert tester.DEFAULT_REPEAT_MAX == pytest.approx(100e-6)
+    part = Part(-1.2e-3, 300e-6, faults={0: {"vos0": -1.2e-3 + 60e-6}})
+    with pytest.raises(ReproducibilityError):
+        run(part, vos0_repeat_max=50e-6)
 
 
 def test_next_action_is_stable_until_record():

@@ -36,16 +36,16 @@ def pass_columns(code, vos0, vos_code, vdiff, held_bits=(0, 0, 0, 0, 0)):
 
 def test_timing_measure0_and_shift():
     m0 = bench.pass_timing(0)
-    assert m0.win0 == pytest.approx((6e-6, 7e-6))
-    assert m0.win1 is None and m0.end == pytest.approx(7e-6)
-    assert bench.stop_time(m0) == pytest.approx(7.01e-6)
+    assert m0.win0 == pytest.approx((6e-6, 16e-6))
+    assert m0.win1 is None and m0.end == pytest.approx(16e-6)
+    assert bench.stop_time(m0) == pytest.approx(16.01e-6)
     sh = bench.pass_timing(-7)
     # open the gate, then drive IN-, pattern, release IN-, then close the gate
     assert m0.win0[1] <= sh.t_open < sh.t_drive < sh.t0
     assert sh.t_end == pytest.approx(sh.t0 + 37 * 100e-9 + 2e-9)
     assert sh.t_end < sh.t_release < sh.t_close
     assert sh.win1[0] == pytest.approx(sh.t_close + 5e-6)
-    assert sh.win1[1] - sh.win1[0] == pytest.approx(1e-6)
+    assert sh.win1[1] - sh.win1[0] == pytest.approx(10e-6)
     assert sh.end == sh.win1[1]
 
 

@@ -163,13 +163,13 @@ of skew allowed between the two Schmitt triggers.
 One pass of the tester, as the tester bench runs it:
 
 1. EN low for at least 1 us, then EN high with the feedback gate closed.
-2. Wait 5 us and measure Vos(0) as the mean of V(OUT) - V(IN+) over 1 us.
+2. Wait 5 us and measure Vos(0) as the mean of V(OUT) - V(IN+) over 10 us.
 3. Open the feedback gate, then drive IN- (50 ns later), then start the clock (50 ns later).
    IN+ falls from its level to VSS at the start of the first bit.
 4. Clock ENTER, the code and EXIT at 100 ns a bit (3.7 us). After the last bit IN+ returns from
    VDD straight to its level, so no extra rising edge is made.
 5. Release IN- (50 ns after the last bit), then close the feedback gate (50 ns later).
-6. Wait 5 us and measure Vos(code) over 1 us.
+6. Wait 5 us and measure Vos(code) over 10 us.
 
 The order of step 3 and step 5 matters. Driving IN- with the gate closed would fight OUT
 through the gate, and closing the gate while IN- is still driven would put the driver into the
@@ -199,8 +199,18 @@ the nearest integer with halves away from zero, and a code is always clamped to 
 
 A pass is also repeated when |V(IN-) - V(OUT)| exceeds 50 uV in a measurement window, which
 shows a driver left on IN-. The procedure allows two repeats in all, and the next failed pass
-rejects the part. Every Vos(0) reading of one part must agree within 50 uV, else the procedure
+rejects the part. Every Vos(0) reading of one part must agree within 100 uV, else the procedure
 stops without a decision.
+
+Each reading carries the buffer's own noise, which sets the window and the agreement band.
+Over a 10 us window one reading has an rms noise of 14, 16 and 19 uV at ss_cold, tt and ff_hot,
+and the Vos(0) readings of the first two passes differ by 13, 16 and 19 uV rms (model bench,
+from .noise of the whole buffer, an estimate). The band is more than five times that spread,
+while a bench or a contact that measures another part moves Vos(0) by far more. Shorter windows
+would save little tester time and cost yield, since over 1 us one reading carries 23 to 35 uV
+rms, as much as a 50 uV band, and the noise then moves the code decisions as well. A measure-only
+pass takes 16 us and a shift pass 34.9 us, so a part needs 51 to 86 us without repeats. The trim
+yield below runs these decisions with the noisy readings.
 
 Two examples from the tester bench:
 
@@ -337,6 +347,15 @@ same code that drives the tester bench): each part's untrimmed offset is drawn f
 bench's distribution, each DAC bit's current from the unit mismatch of the drawn DAC, and the
 step per code is the model bench's at the corner for every part (the procedure measures each
 part's own step anyway). `make yield` runs the three sources and writes the table below.
+
+Every reading of a part carries the buffer's noise. The model bench keeps the output noise
+density of its .noise run at the corner, and the model draws each reading as the mean of that
+noise over the procedure's window, correlated with the part's earlier readings as the time
+between their windows gives. The passes follow each other at once, as on a tester that runs the
+shortest timing. A part counts as trimmed when its offset at the final code, without noise, is
+within 250 uV, and a part stopped without a decision counts as missed. In CI the model bench
+trims 20,000 parts in the same way at each corner, with the two sigmas of the runs named below,
+and the project's row trim_yield_noise holds the share within 250 uV to at least 0.95.
 
 <!-- trim yield: written by make yield (model/population.py) -->
 Trim yield on the model, 100000 parts a corner (make yield on e07fbaf, 2026-12-26, extracted core). Untrimmed offset sigma 896.3 uV from the trim bench's 40 seeds at tt, DAC unit sigma 1.42 % from 40 seeds of the dac_units study at tt, the step from the model bench at each corner, codes found by the tester procedure's own decisions.

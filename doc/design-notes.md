@@ -41,6 +41,17 @@ moved between blocks, the entry says so.
   the other through `signoff sim -j 1` at a load of 4 to 7 the two read 180.0 and 180.8 CPU-s,
   so the machine's load moves these times as much as the change does.
 
+- The tester bench with 10 us windows (signoff sim at the three corners, two seeds each, on the
+  mended tree, this machine): 7.23 to 7.26 CPU-min a seed at tt, 14.8 to 14.9 at ss_cold and
+  13.4 to 14.5 at ff_hot, 72.1 CPU-min in all, against 6.47 to 6.50, 7.18 and 14.1 (two and
+  three passes) and 12.4 to 12.9, 59.6 CPU-min in all, in a clean-clone CI run of c6b1294 on the
+  same machine. A measure-only pass costs 32 to 37 CPU-s (22 to 26 before) and a shift pass 394
+  to 449 (345 to 436); ss_cold seed 2 takes a third pass (Tester procedure, below). The whole
+  CI run of c6b1294 took 37.7 min wall and 260 CPU-min here, peak RSS of one process 2.5 GB,
+  against the 20.3 min and 137 CPU-min of the run of eba5f84 on the earlier machine. The
+  benches are the same (c6b1294 changes only documents after eba5f84), so this machine takes
+  1.9 times the CPU time, and CI is over its 200 CPU-min aim here before this change.
+
 ## Signal path
 
 - **DAC unit length L=44 um had no model bin.** The 22 um2 unit was first drawn 0.5 x 44; the
@@ -402,6 +413,54 @@ IN+ 0.65 V (the pairs' handover) 62.41 and 62.35 deg.
   line_us from 0.457 to 1.77 us, and its wake-up at codes +15 and -15 to 1.745 to 1.781 us
   against the transistors' 1.753 to 1.786 us (within 0.5 %). Those stay under the wake-up
   row's 2 us at tt, so the wakeup row alone would not catch the cut there.
+
+## Tester procedure
+
+- **The tester procedure stopped 14 to 37 % of the parts on the buffer's own noise.** The
+  procedure read each Vos as the mean of V(OUT) - V(IN+) over 1 us and stopped a part without
+  a decision when its Vos(0) readings differed by more than 50 uV. The tester bench runs in
+  transient, where ngspice's devices are silent, so its readings agreed to microvolts, and
+  make yield drew no reading noise. The new row trim_yield_noise (model bench, 20,000 parts
+  with readings drawn from the .noise output density at the corner, an estimate) read 0.788,
+  0.864 and 0.629 at tt, ss_cold and ff_hot, with 21.2, 13.6 and 37.0 % of the parts stopped
+  (signoff sim of the model bench at the three corners, tree of a06053d, extracted core). Cause:
+  one 1 us reading carries 28.5, 23.1 and 34.9 uV rms, and the Vos(0) readings of the first two
+  passes differ by 36.2, 28.6 and 45.1 uV rms, the size of the band. The window and band had
+  been set on a bench that repeats one noiseless part. Choices compared on the model, 20,000
+  parts a corner (model/sika.py on the noise records of a model bench run of the same circuit
+  at the three corners; the worst corner, ff_hot, unless named):
+
+  | window, band | within 250 uV | no decision | largest trimmed offset |
+  |---|---|---|---|
+  | 1 us, 50 uV | 62.9 % | 37.0 % | 299.4 uV |
+  | 1 us, 150 uV | 99.69 % | 0.20 % | 302.7 uV |
+  | 2 us, 100 uV | 99.37 % | 0.63 % | 255.6 uV |
+  | 5 us, 100 uV | 99.98 % | 0.03 % | 236.1 uV |
+  | 10 us, 50 uV | 97.92 % | 2.08 % | 231.2 uV |
+  | 10 us, 100 uV | 100 % (every corner) | none | 212.2 uV (202.8 at tt, 182.0 at ss_cold) |
+
+  A wider band alone leaves the code decisions noisy (parts above 250 uV), and a longer window
+  alone leaves the band at under three sigma at ff_hot. Fix: 10 us windows and a 100 uV band,
+  in the procedure's code, the tester bench's timing and the datasheet. The row then reads 1.0
+  at each corner, no part without a decision, worst trimmed offset 202.8, 182.0 and 212.2 uV
+  (signoff sim of the model bench at the three corners on the mended tree, extracted core).
+  One reading carries 16.0, 13.9 and 18.7 uV rms and two Vos(0) readings differ by 15.9, 13.4
+  and 19.0 uV rms, so the band is 5.3 sigma at ff_hot. A pass grows by 9 us a window (a part
+  takes 51 to 86 us without repeats). The tester bench still trims every seed (worst 112.5 uV
+  at ss_cold, signoff sim of the tester bench at the three corners on the mended tree); its
+  ss_cold seed 2 now takes a third pass (Vos(-4) reads 132.2 uV over 10 us against 119.0 uV
+  over 1 us, above half its step of 241 uV), for the reason below.
+- **At ss_cold V(OUT) - V(IN+) still moves by 25 to 45 uV for about 10 us after EN rises**
+  (tester bench, seed 1: 1097.9 uV at 6 us, 1125.2 uV from 11 us on), and V(IN-) - V(OUT) reads
+  up to 51 uV at 3 us and 34.8 uV at the first window's start, against the procedure's 50 uV
+  driver bound. Cause: the p-pair's common source CSP, held at VSS with EN low, is off at
+  IN+ = VDD/2 and rises from 0.06 to 1.55 V over about 9 us on small currents; the p-pair's
+  gate capacitance couples that ramp into IN- (about 40 nA through the feedback gate) and IN+.
+  The ramp ends abruptly when CSP reaches its level, and the figures do not move with a 5 ns
+  largest step or tighter tolerances (scratch copies of the pass's deck). The 10 us window now
+  reads Vos(0) 7 uV below its final value at ss_cold, where the 1 us window read 25 uV below
+  it. Not mended: a longer wait after EN or an EN-high level for CSP would remove it; an open
+  point of the review table.
 
 ## Offset contributions (design review DR-10)
 

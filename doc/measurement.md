@@ -42,6 +42,7 @@ cases from them.
 | `offset_terms.mos_sigma`, `body_sigma`, `head_sigma`, `term` | a device's sigma and a group's term | the kit's coefficient over sqrt(sum W L) for a MOSFET's units, over sqrt(W sum L) for resistor bodies in series, over sqrt(n W) for the n contact heads of n segments; a term is sqrt(sum (sensitivity x sigma)^2) over the group's parts. Raises for no parts, a sigma not above zero, NaN | offset_terms |
 | `offset_terms.read_terms(path)`, `offset_terms.compare(runs, compared, shown, tolerance)` | two netlists' terms side by side | a terms file is one `name = number` a line, each name once, numbers finite; compare gives a row for each figure and corner with extracted / schematic, judged within 1 +- tolerance for the compared figures, and lists as failures a compared figure outside it, one that is zero on the schematic, and any figure missing on either netlist | offset_terms compare (make offset-terms) |
 | `tester.TesterProcedure(s_nom)`, `tester.run_procedure(measure_fn, s_nom)` | the tester procedure's decisions | architecture, section "Tester procedure": see below | tester |
+| `tester.pass_timing(code, nbits=None, t_win=T_WIN)` | the instants of one pass | from the start of the pass's EN-low time: EN rises at 1 us, the Vos(0) window of t_win (10 us) starts 5 us later; for a code, the gate opens at the window's end, IN- is driven 50 ns later and the 37 bits start 50 ns after that, IN- is released 50 ns after the last bit's edge and the gate closed 50 ns later, and the Vos(code) window starts 5 us after that; `end` is the last window's end. ValueError for a code outside -15..15 or a window that is not positive | tester, the model's noisy readings |
 
 ## The code-shift bench's figures
 
@@ -63,8 +64,8 @@ followed by 0.5 us in the band.
 ## The tester procedure as coded
 
 Each pass starts from EN low. `next_action()` gives `measure0` (EN low, EN high
-with the gate closed, 5 us, Vos(0)), `shift` with a code (the same, then the
-shift and Vos(code)), `accept` or `reject`; `record(vos0, vos_code, vdiff)`
+with the gate closed, 5 us, Vos(0) over 10 us), `shift` with a code (the same,
+then the shift and Vos(code)), `accept` or `reject`; `record(vos0, vos_code, vdiff)`
 takes the pass's readings, vdiff being the largest |V(IN-) - V(OUT)| in its
 measurement windows. `run_procedure(measure_fn, s_nom)` drives it with
 `measure_fn(code) -> (vos0, vos_code, vdiff)` and returns the final code,
@@ -88,5 +89,7 @@ across at most 2 kohm), a driver left on IN- shows tens to hundreds of mV, and
 the bound is a quarter of the smallest step since vdiff enters Vos almost
 one for one. Two retries are allowed over the whole procedure; the next failed
 pass rejects the part. All valid Vos(0) readings of a part must agree within
-50 uV, else `ReproducibilityError` is raised: the bench would be measuring a
-different part.
+100 uV, else `ReproducibilityError` is raised: the bench would be measuring a
+different part. The band lies more than five times above the spread that the
+buffer's noise gives two readings over 10 us windows (datasheet, section
+"Computing the code").
