@@ -108,9 +108,12 @@ Runs outside CI, each recorded where it is described:
   terms of each matched group at tt, ss_cold and ff_hot on both netlists. Every one of the 48
   compared terms of the extracted core lies within 3.3 % of the schematic's (limit 10 %), which
   is how the drawn core's mismatch is judged.
-- `make yield` (run of e07fbaf, model with its parameters from the extracted core, datasheet):
-  of 100,000 parts a corner, all are trimmed within 250 uV at tt and ff_hot, and 99,999 at
-  ss_cold, where one part lies beyond the trim range and is rejected (untrimmed sigma 896 uV).
+- `make yield` (run of 378f05a, model with its parameters from the extracted core, datasheet):
+  the tester procedure's decisions on 100,000 parts a corner, each reading carrying the
+  buffer's noise over its 10 us window (16.0, 13.9 and 18.7 uV rms at tt, ss_cold and ff_hot,
+  from .noise). All are trimmed within 250 uV at tt and ff_hot, and 99,999 at ss_cold, where one
+  part lies beyond the trim range and is rejected (untrimmed sigma 896 uV). No part is stopped
+  without a decision, and the largest trimmed offset is 227.6 uV (ff_hot).
 - `make trim-corners` (tree of e7d8b99, the second cut's output stage, extracted core): ten seeds
   at ss_cold and ff_hot, every one within 250 uV, worst 134.5 uV (design notes). Not run on the
   third cut.

@@ -354,17 +354,18 @@ noise over the procedure's window, correlated with the part's earlier readings a
 between their windows gives. The passes follow each other at once, as on a tester that runs the
 shortest timing. A part counts as trimmed when its offset at the final code, without noise, is
 within 250 uV, and a part stopped without a decision counts as missed. In CI the model bench
-trims 20,000 parts in the same way at each corner, with the two sigmas of the runs named below,
-and the project's row trim_yield_noise holds the share within 250 uV to at least 0.95.
+trims 20,000 parts in the same way at each corner, with the untrimmed sigma (896.3 uV) and the
+unit sigma (1.42 %) of the table below, and the project's row trim_yield_noise holds the share
+within 250 uV to at least 0.95.
 
 <!-- trim yield: written by make yield (model/population.py) -->
-Trim yield on the model, 100000 parts a corner (make yield on e07fbaf, 2026-12-26, extracted core). Untrimmed offset sigma 896.3 uV from the trim bench's 40 seeds at tt, DAC unit sigma 1.42 % from 40 seeds of the dac_units study at tt, the step from the model bench at each corner, codes found by the tester procedure's own decisions.
+Trim yield on the model, 100000 parts a corner (make yield on 378f05a, 2026-12-26, extracted core). Untrimmed offset sigma 896.3 uV from the trim bench's 40 seeds at tt, DAC unit sigma 1.42 % from 40 seeds of the dac_units study at tt, the step from the model bench at each corner, codes found by the tester procedure's own decisions. Every Vos reading carries the noise at OUT from the model bench's .noise at the corner (an estimate), averaged over the procedure's 10 us window, with the passes following each other at the procedure's timing. A part is trimmed when its offset at the final code is within 250 uV.
 
-| corner | model step | within 250 uV | rejected (beyond the range) | largest trimmed \|Vos\| |
-|---|---|---|---|---|
-| ff_hot | 313.5 uV | 100000 of 100000 (100.000 %) | 0 | 185.5 uV |
-| ss_cold | 245.1 uV | 99999 of 100000 (99.999 %) | 1 | 161.7 uV |
-| tt | 275.4 uV | 100000 of 100000 (100.000 %) | 0 | 168.2 uV |
+| corner | model step | one reading, rms | Vos(0) of the first two passes, difference rms | within 250 uV | no decision (Vos(0) readings more than 100 uV apart) | rejected (beyond the range) | largest trimmed \|Vos\| |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 313.5 uV | 18.7 uV | 19.0 uV | 100000 of 100000 (100.000 %) | 0 | 0 | 227.6 uV |
+| ss_cold | 245.1 uV | 13.9 uV | 13.4 uV | 99999 of 100000 (99.999 %) | 0 | 1 | 187.2 uV |
+| tt | 275.4 uV | 16.0 uV | 15.9 uV | 100000 of 100000 (100.000 %) | 0 | 0 | 216.2 uV |
 <!-- end of trim yield -->
 
 ![trim yield](trim_yield.png)
