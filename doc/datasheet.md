@@ -121,6 +121,11 @@ several. A dash means that the bench does not run there.
 | Schmitt trigger delay | 5 ns input edges, 10 fF load | 2.77 | 2.97 | 3.23 (ss_cold) | ns | 25 | schematic, schmitt |
 | Schmitt trigger current, each | lock low, EN high, input at VDD/2 | 0.99 (ss_cold) | 1.81 | 2.70 (ff_hot) | uA | 5 | schematic, schmitt |
 
+The trim code is found at IN+ = VDD/2 and corrects the offset where the n-pair carries the
+input. Where the p-pair carries it (IN+ at 0.2 V, for example) the trim does not hold. The
+offset there has an estimated sigma of 1.33 mV at tt, mostly the p-pair's own 1.04 mV, which the
+code does not correct (make offset-terms, run of 3dd6e36, extracted core).
+
 In the start-up run OUT ends at 0.1997 to 0.1999 V for IN+ at 0.2 V and never rises above VDD.
 The supply-current rows are taken with lock high, so they hold for a locked part. A part with
 lock low and EN high also runs its two Schmitt triggers, which adds up to twice the Schmitt
@@ -392,9 +397,9 @@ gate nothing. The crossing figures come from one run of each block's shortest be
 at the crossings of process, supply, temperature and passives that the operating conditions
 allow (`make crossings`, commit 3dd6e36, extracted core). Every binding row is met there.
 
-- **Trimmed offset drift.** The worst of the 40 seeds drifts 3.72 uV/C from 0 to 70 C, and 11
-  of the 40 exceed the 2 uV/C stretch target. The trim step grows with temperature, so a large
-  correction drifts with it. A DAC reference with a negative temperature coefficient would
+- **Trimmed offset drift.** The worst of the 40 seeds drifts 2.71 uV/C from 0 to 70 C, and 8
+  of the 40 exceed the 2 uV/C stretch target (trim bench, CI run of eba5f84, extracted core).
+  The trim step grows with temperature, so a large correction drifts with it. A DAC reference with a negative temperature coefficient would
   cancel this and is not built.
 - **DC loop gain.** The targets of 80 dB at VDD/2 and 55 dB at 0.15 V from a rail are missed
   (69.8 dB at ff_hot at VDD/2 and 46.6 dB at ff_hot at VDD-0.15 V, down to 45.6 dB at the
