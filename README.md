@@ -38,8 +38,8 @@ core". The fb_gate and Schmitt benches are on the schematic. Where a row is judg
 inputs or codes, "at tt" is the worst of them at tt and the worst column names the corner and
 input.
 
-CI run of eba5f84 (2026-12-26, 03:14 to 03:34 UTC): `.ci/run` green in 20.3 min (137
-CPU-min), 402 tests passed; signoff/sika_rail.toml ends SIGNOFF PASS (42 of 42 spec items, the
+CI run of 1bc250d (2026-12-26, 18:16 to 18:56 UTC): `.ci/run` green in 39.9 min (273
+CPU-min), 423 tests passed; signoff/sika_rail.toml ends SIGNOFF PASS (43 of 43 spec items, the
 three planted faults of the buffer caught); input_stage.toml and trim_dac.toml end SIGNOFF PASS.
 The stretch rows are printed and gate nothing; those missed stand in signoff/pending.
 
@@ -59,13 +59,16 @@ The stretch rows are printed and gate nothing; those missed stand in signoff/pen
 | disabled_current (stretch) | <= 1 uA | (ff_hot only) | 0.082 uA ff_hot | extracted core | supply |
 | no_float | <= 10 mV | 0.37 mV | 0.37 mV tt | extracted core | float |
 | lockout | 0 changes | 0 | 0 at every corner | extracted core | lockout |
-| function_tt (tester procedure, 2 seeds) | <= 250 uV | 57.1 uV | tt only | extracted core | tester |
-| function (every corner) | <= 250 uV | 57.1 uV | 119.0 uV ss_cold, seed 2 | extracted core | tester |
+| function_tt (tester procedure, 2 seeds) | <= 250 uV | 57.2 uV | tt only | extracted core | tester |
+| function (every corner) | <= 250 uV | 57.2 uV | 112.5 uV ss_cold, seed 2 | extracted core | tester |
 | model_wakeup (model against transistors, six cases a corner) | <= 15 % | 3.0 % | 11.4 % ff_hot | model, extracted core | model |
 | logic_bench / logic_reset | 0 / 0 | 0 / 0 | | RTL (Icarus) | logic |
 | flow_violations / setup / hold slack | 0 / >= 0 / >= 0 ns | 0 / 18.04 / 0.29 ns | slow and fast Liberty | gates | flow |
 
 The project's own rows in the same run, all met except the stretch rows named below:
+the model's population of 20,000 parts a corner, trimmed by the tester procedure with each
+reading carrying the buffer's noise over its 10 us window, all within 250 uV at every corner
+(worst 212.2 uV at ff_hot, none stopped without a decision; limit a share of 0.95);
 op_diff_mv at most 0.27 mV (limit 1 mV) in the loop, follower, trim_step, oppoint, trim and
 noise runs; class-AB margin at least 83 mV and quiescent current 134.8 to 184.4 uA (ss_cold to
 ff_hot; 164.4 uA at tt); cascodes and summing mirror at least 89.7 mV from triode at both input

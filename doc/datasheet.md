@@ -79,7 +79,7 @@ low).
 
 ## Electrical characteristics
 
-Every figure in this section comes from the CI run of eba5f84 (2026-12-26) on the extracted
+Every figure in this section comes from the CI run of 1bc250d (2026-12-26) on the extracted
 core, unless its row says schematic. The extracted core is the drawn input stage and trim DAC
 extracted from their layout with their wiring capacitance, the other leaf cells as schematics
 with estimated wire loads, and the controller as the kit's standard-cell transistor netlists.
@@ -99,7 +99,7 @@ several. A dash means that the bench does not run there.
 | offset at code +15 | IN+ at VDD/2, no mismatch | 3.61 (ss_cold) | 4.02 | 4.42 (ff_hot) | mV | | extracted core, trim_step |
 | trim step | each of the 30 steps from code -15 to +15, IN+ at VDD/2 (typ: mean at tt) | 245.9 (ss_cold) | 277.6 | 320.7 (ff_hot) | uV | 200 to 450, every step | extracted core, trim_step |
 | trimmed offset, code on the pins | IN+ at VDD/2, 40 mismatch seeds, each seed's code from the two-point rule below, lock high | 2.42 | 138.6 (40 of 40 within 250) | 138.6 | uV | 38 of 40 within 250 | extracted core, trim (tt) |
-| trimmed offset, tester procedure | the whole procedure in transient, 2 mismatch seeds at each corner | 33.1 | 57.1 | 119.0 (ss_cold) | uV | 250 | extracted core, tester |
+| trimmed offset, tester procedure | the whole procedure in transient, 2 mismatch seeds at each corner | 33.1 | 57.2 | 112.5 (ss_cold) | uV | 250 | extracted core, tester |
 | trimmed offset drift | 0 to 70 C, 40 mismatch seeds | 0.004 | 2.71 | 2.71 | uV/C | 2 (stretch, missed) | extracted core, trim (tt) |
 | follower error, \|OUT - IN+\| | IN+ from 0.15 V to VDD-0.15 V, code 0, no mismatch | 0.26 (ss_cold) | 0.43 | 0.94 (ff_hot) | mV | 3 | extracted core, follower |
 | unity-gain bandwidth | IN+ at VDD/2 | 7.59 (ff_hot) | 9.02 | 12.03 (ss_cold) | MHz | | extracted core, loop |
@@ -138,7 +138,7 @@ pins read code 0 while it works. It measures the offset, shifts a code in throug
 measures again, and from the two readings computes the code to burn. Every pass of the
 procedure starts from EN low. The controller holds a shifted code until EN falls, and an aborted
 shift would leave it waiting for code bits, so EN low is the one clean starting point. The
-figures in this section come from the CI run of eba5f84, extracted core.
+figures in this section come from the CI run of 1bc250d, extracted core.
 
 ### Entering test mode and shifting a code
 
@@ -209,21 +209,21 @@ stops without a decision.
 
 Each reading carries the buffer's own noise, which sets the window and the agreement band.
 Over a 10 us window one reading has an rms noise of 14, 16 and 19 uV at ss_cold, tt and ff_hot,
-and the Vos(0) readings of the first two passes differ by 13, 16 and 19 uV rms (model bench,
-from .noise of the whole buffer, an estimate). The band is more than five times that spread,
-while a bench or a contact that measures another part moves Vos(0) by far more. Shorter windows
-would save little tester time and cost yield, since over 1 us one reading carries 23 to 35 uV
-rms, as much as a 50 uV band, and the noise then moves the code decisions as well. A measure-only
-pass takes 16 us and a shift pass 34.9 us, so a part needs 51 to 86 us without repeats. The trim
-yield below runs these decisions with the noisy readings.
+and the Vos(0) readings of the first two passes differ by 13, 16 and 19 uV rms (model bench in
+the CI run of 1bc250d, from .noise of the whole buffer, an estimate). The band is more than five
+times that spread, while a bench or a contact that measures another part moves Vos(0) by far
+more. Shorter windows would save little tester time and cost yield. Over 1 us one reading
+carries 23 to 35 uV rms, as much as a 50 uV band, and the noise then moves the code decisions
+as well. A measure-only pass takes 16 us and a shift pass 34.9 us, so a part needs 51 to 86 us
+without repeats. The trim yield below runs these decisions with the noisy readings.
 
 Two examples from the tester bench:
 
-- tt, seed 1: Vos(0) = +1164.0 uV gives c1 = -4. Vos(-4) = +57.1 uV, so s = 276.7 uV and
+- tt, seed 1: Vos(0) = +1163.7 uV gives c1 = -4. Vos(-4) = +57.2 uV, so s = 276.6 uV and
   |Vos(-4)| is below s/2. Code -4 is kept, in two passes.
-- ff_hot, seed 1: Vos(0) = +1056.7 uV gives c1 = -4. Vos(-4) = -202.5 uV, so s = 314.8 uV and
+- ff_hot, seed 1: Vos(0) = +1057.4 uV gives c1 = -4. Vos(-4) = -202.5 uV, so s = 315.0 uV and
   |Vos(-4)| is above s/2. c2 = -4 + round(0.64) = -3 gives Vos(-3) = +89.2 uV, a step of
-  322.5 uV. Code -3 is kept, in three passes.
+  322.7 uV. Code -3 is kept, in three passes.
 
 The code-shift bench enters codes +15, -15 and -10 at 10 MHz at every corner. Each code is its
 own run, which starts from EN low. All three were held on the controller's code nets without
@@ -268,12 +268,12 @@ same run measured before the entry. Both times run from EN crossing VDD/2 at the
 | ff_hot | 16.4 ns | 0.221 us |
 | limit | 100 ns | 2 us |
 
-These figures come from the CI run of eba5f84 (extracted core). The code nets stay at 0 after EN
+These figures come from the CI run of 1bc250d (extracted core). The code nets stay at 0 after EN
 rises at every corner.
 
 The wake-up time runs from EN rising to OUT's last entry within 1 mV of its final value. The
 wakeup bench starts from the EN-low state with the code on the pins and lock high (CI run of
-eba5f84, extracted core).
+1bc250d, extracted core).
 
 | corner | IN+ | code -15 | code 0 | code +15 |
 |---|---|---|---|---|
@@ -296,7 +296,7 @@ settling and noise. Each quantity is one function with the symbols of the design
 parameters come from short block runs at the corner, which the model bench makes itself
 through the same kit models and netlists as the other benches, and the bench then runs the
 whole buffer's wake-up at that corner and compares the two. The model's figures below come
-from the model bench at tt, ss_cold and ff_hot in the CI run of eba5f84, extracted core.
+from the model bench at tt, ss_cold and ff_hot in the CI run of 1bc250d, extracted core.
 
 | parameter | block run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -341,7 +341,7 @@ unity gain, referred to IN+ and including the bench's 1 kohm source. ngspice has
 noise analysis and its devices are silent in transient, so the controller's clocked logic
 (idle with lock high) adds nothing here. The density at 10 kHz is 67, 58 and 79 nV/rtHz at tt,
 ss_cold and ff_hot, flicker noise dominates below about 100 kHz, and the rms over 10 Hz to
-pi/2 times the UGB is 128, 107 and 143 uV (model bench, CI run of eba5f84).
+pi/2 times the UGB is 128, 107 and 143 uV (model bench, CI run of 1bc250d).
 
 ![input noise](noise.png)
 
@@ -377,7 +377,7 @@ Trim yield on the model, 100000 parts a corner (make yield on 378f05a, 2026-12-2
 
 ## Curves
 
-The curves come from the CI run of eba5f84, extracted core (`make plots` draws them from that
+The curves come from the CI run of 1bc250d, extracted core (`make plots` draws them from that
 run's files): the offset against the trim code at the three corners, the wake-up at tt, the
 loop gain at tt with IN+ at VDD/2 and the follower error at the three corners.
 
@@ -398,7 +398,7 @@ at the crossings of process, supply, temperature and passives that the operating
 allow (`make crossings`, commit 3dd6e36, extracted core). Every binding row is met there.
 
 - **Trimmed offset drift.** The worst of the 40 seeds drifts 2.71 uV/C from 0 to 70 C, and 8
-  of the 40 exceed the 2 uV/C stretch target (trim bench, CI run of eba5f84, extracted core).
+  of the 40 exceed the 2 uV/C stretch target (trim bench, CI run of 1bc250d, extracted core).
   The trim step grows with temperature, so a large correction drifts with it. A DAC reference with a negative temperature coefficient would
   cancel this and is not built.
 - **DC loop gain.** The targets of 80 dB at VDD/2 and 55 dB at 0.15 V from a rail are missed

@@ -51,6 +51,17 @@ moved between blocks, the entry says so.
   against the 20.3 min and 137 CPU-min of the run of eba5f84 on the earlier machine. The
   benches are the same (c6b1294 changes only documents after eba5f84), so this machine takes
   1.9 times the CPU time, and CI is over its 200 CPU-min aim here before this change.
+- The clean-clone CI run of 1bc250d (the mended procedure and the noisy-trim row), on the same
+  machine: 39.9 min wall and 272.8 CPU-min, against 37.7 min and 260.0 CPU-min for c6b1294
+  (+12.8 CPU-min, +4.9 %, nearly all of it the tester bench's longer windows and ss_cold seed 2's
+  third pass). Sampling `free` every 5 s, the machine's used memory peaked at 17.2 GB, 8 to 11
+  min into the run, when the six wake-up runs (three buffers in each deck, 2.57 GB RSS for one
+  at tt, measured alone) ran beside the loop runs, and a second peak of 13.2 GB came at 26 min
+  with the code-shift, tester and model runs together. One tester shift pass at tt, the old and
+  the new deck run side by side alone: 1.12 and 1.20 GB RSS, 349 and 355 CPU-s. This change
+  leaves the wake-up runs as they were, but their six runs side by side already exceed the
+  12 GB that CI's peak should stay under, and CI is over 30 min and 200 CPU-min here before
+  and after this change; both are open points for the next change of CI.
 
 ## Signal path
 
