@@ -131,7 +131,7 @@ def main(argv=None):
              f"{sigma * 1e6:.1f} uV from the trim bench's 40 seeds at tt, DAC unit sigma {units * 100:.2f} % "
              f"from {len(logs)} seeds of the dac_units study at tt, the step from the model bench at each "
              "corner, codes found by the tester procedure's own decisions. Every Vos reading carries the "
-             f"noise at OUT from the model bench's .noise at the corner (an estimate), averaged over the "
+             "noise at OUT from the model bench's .noise at the corner (an estimate), averaged over the "
              f"procedure's {T_WIN * 1e6:g} us window, with the passes following each other at the "
              "procedure's timing. A part is trimmed when its offset at the final code is within 250 uV.", "",
              "| corner | model step | one reading, rms | Vos(0) of the first two passes, difference rms | within 250 uV "

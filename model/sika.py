@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from sika_meas.common import MeasureError  # noqa: E402
-from sika_meas.tester import ReproducibilityError, pass_timing, run_procedure  # noqa: E402
+from sika_meas.tester import T_WIN, ReproducibilityError, pass_timing, run_procedure  # noqa: E402
 from sika_meas.trim import NOMINAL_STEP  # noqa: E402
 
 BITS = (1, 2, 4, 8)
@@ -426,7 +426,7 @@ def main(argv=None):
     sub = ap.add_subparsers(dest="cmd", required=True)
     w = sub.add_parser("wake", help="wake-up times of a parameter file")
     w.add_argument("params")
-    y = sub.add_parser("yield", help="trim yield over a population")
+    y = sub.add_parser("yield", help="trim yield over a population, the readings carrying the corner's noise")
     y.add_argument("params")
     y.add_argument("--sigma-uv", type=float, required=True, help="untrimmed offset sigma")
     y.add_argument("--unit-sigma", type=float, required=True, help="DAC unit sigma, relative")
@@ -441,7 +441,10 @@ def main(argv=None):
                     for c in (-15, 0, 15):
                         print(f"{corner} {vk} code {c:+d}: {wake(p, corner, vk, c) * 1e6:.3f} us")
             else:
-                share = trim_yield(a.parts, a.sigma_uv * 1e-6, p[corner]["step"], a.unit_sigma, seed=a.seed)
+                noise = ReadingNoise(p[corner]["noise_f"], p[corner]["noise_out"], T_WIN,
+                                     np.random.default_rng(a.seed))
+                share = trim_yield(a.parts, a.sigma_uv * 1e-6, p[corner]["step"], a.unit_sigma, seed=a.seed,
+                                   noise=noise)
                 print(f"{corner}: yield = {share:.5f} of {a.parts} parts")
     except ModelError as exc:
         print(f"model: {exc}", file=sys.stderr)

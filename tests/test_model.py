@@ -124,6 +124,7 @@ def test_parameter_file_missing_or_garbled_fails(tmp_path):
     good = tmp_path / "good.json"
     good.write_text(json.dumps(_params()))
     assert sika.load_params(good)["tt"]["step"] == 278e-6
+    assert sika.main(["yield", str(good), "--sigma-uv", "900", "--unit-sigma", "0.01", "--parts", "30"]) == 0
     with pytest.raises(sika.ModelError, match="cannot read"):
         sika.load_params(tmp_path / "none.json")
     bad = tmp_path / "bad.json"
