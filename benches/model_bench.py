@@ -17,7 +17,7 @@ from sika_meas.bench import BenchError, kit_include, run_batch  # noqa: E402
 from sika_meas.common import MeasureError  # noqa: E402
 from sika_meas.raw import read_raw  # noqa: E402
 from sika_meas.settle import settle_time  # noqa: E402
-from sika_meas.tester import T_WIN, pass_timing  # noqa: E402
+from sika_meas.tester import T_WIN  # noqa: E402
 
 T_EN = 0.5e-6         # EN rises in every transient here, as in the wakeup bench
 INPUTS = {"mid": None, "low": 0.2}  # None: VDD/2
@@ -217,7 +217,7 @@ def main():
     print(f"noise_nv = {dens * 1e9:.4g}")
     print(f"noise_uv_rms = {rms * 1e6:.4g}")
     print(f"reading_noise_uv = {noise.rms() * 1e6:.4g}")
-    print(f"repeat_noise_uv = {noise.difference_rms(pass_timing(0).end) * 1e6:.4g}")
+    print(f"repeat_noise_uv = {noise.repeat_rms() * 1e6:.4g}")
     print(f"noisy_trim_share = {np.mean(trimmed <= sika.TRIM_LIMIT):.5g}")
     print(f"noisy_undecided_share = {np.mean(np.isnan(trimmed)):.5g}")
     print(f"noisy_worst_uv = {decided.max() * 1e6:.4g}")

@@ -68,11 +68,6 @@ def unit_sigma(samples):
     return float(math.sqrt(np.mean(per_bit ** 2)))
 
 
-def pass_end():
-    """The lag between the Vos(0) windows of the first pass (measure0) and the second."""
-    return sika.pass_timing(0).end
-
-
 def write_section(datasheet, text):
     path = Path(datasheet)
     doc = path.read_text()
@@ -143,7 +138,7 @@ def main(argv=None):
         ok = x[np.isfinite(x)]
         n_in = int(np.sum(x <= sika.TRIM_LIMIT))
         lines.append(f"| {c} | {s * 1e6:.1f} uV | {noise.rms() * 1e6:.1f} uV "
-                     f"| {noise.difference_rms(pass_end()) * 1e6:.1f} uV "
+                     f"| {noise.repeat_rms() * 1e6:.1f} uV "
                      f"| {n_in} of {len(x)} ({n_in / len(x) * 100:.3f} %) | {int(np.sum(np.isnan(x)))} "
                      f"| {int(np.sum(np.isinf(x)))} | {f'{ok.max() * 1e6:.1f} uV' if ok.size else 'none'} |")
     text = "\n".join(lines)

@@ -296,6 +296,11 @@ class ReadingNoise:
         """The rms of the difference of two readings whose windows start lag apart."""
         return math.sqrt(max(2 * (self.covariance(0.0) - self.covariance(lag)), 0.0))
 
+    def repeat_rms(self):
+        """The rms difference of the Vos(0) readings of the first two passes, a measure0 pass
+        and the pass right after it."""
+        return self.difference_rms(pass_timing(0, t_win=self.t_win).end)
+
     def start_part(self):
         """Forget the earlier readings: the next reading is of a new part."""
         self._times, self._values = [], []

@@ -260,6 +260,7 @@ def test_loud_readings_stop_the_procedure_without_a_decision():
     f, d = _white(450e-9)
     noise = lambda: sika.ReadingNoise(f, d, 10e-6, np.random.default_rng(2))  # noqa: E731
     assert noise().difference_rms(16e-6) == pytest.approx(math.sqrt(2) * 450e-9 / math.sqrt(20e-6), rel=0.01)
+    assert noise().repeat_rms() == noise().difference_rms(16e-6)
     x = sika.trim_population(400, 900e-6, 280e-6, 0.0, noise=noise())
     assert 0.3 < np.mean(np.isnan(x)) < 0.9
     assert sika.trim_yield(400, 900e-6, 280e-6, 0.0, noise=noise()) == np.mean(x <= sika.TRIM_LIMIT)
