@@ -62,6 +62,11 @@ moved between blocks, the entry says so.
   leaves the wake-up runs as they were, but their six runs side by side already exceed the
   12 GB that CI's peak should stay under, and CI is over 30 min and 200 CPU-min here before
   and after this change; both are open points for the next change of CI.
+- A second pair of clean-clone CI runs, one after the other on the same machine, with the used
+  memory sampled in both: 8eec98e (the final tree of this change) 37.3 min wall, 257.7 CPU-min,
+  peak 17.24 GB; c6b1294 37.6 min, 261.6 CPU-min, peak 17.25 GB. The two runs of c6b1294 differ
+  by 1.6 CPU-min and those of this change by 15 CPU-min, so the change's cost in CPU time is
+  within the spread between runs, and it leaves the peak memory where it was.
 
 ## Signal path
 
